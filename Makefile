@@ -1,0 +1,41 @@
+CELLS := bootsw cdac drv cmp slice head refcap
+KIT := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist sim unit signoff test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants $HOME/.xschem, and runs started in the same second can exit 1 without undo_type memory
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	cd xschem && PDK=$(KIT) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
+	  --tcl 'set undo_type memory' $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+xschem/cdac.sch xschem/cdac.sym: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py xschem
+
+sim: netlist
+	$(PYTHON) -m epistep.sim --corner tt --out build/sim
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: netlist unit signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+"""Two-pass ramp of the whole converter, run by signoff as a command bench."""
+
+import argparse
+import json
+import sys
+
+from epistep import linearity
+from epistep.converter import Environment, SimulationError, Timing, convert
+from epistep.waves import MeasurementError
+
+# ends inside the range that a 2% top-plate parasitic leaves
+LOW, HIGH = -0.94, 0.94
+LEVELS = 32
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--groups", type=int, default=1, help="runs that pass two is split into")
+    arguments = parser.parse_args(argv)
+
+    try:
+        environment = Environment.from_signoff()
+        timing = Timing(arguments.rate)
+        lsb = 2 * environment.vref / 1024
+
+        low_inputs, high_inputs = linearity.pass_one_inputs(LOW, HIGH, lsb)
+        first = convert(list(low_inputs) + list(high_inputs), timing, environment, "pass1-",
+                        workers=arguments.workers, groups=min(2, arguments.groups))
+        codes_one = [conversion.code for conversion in first]
+        line = linearity.fit_line(low_inputs, codes_one[:4], high_inputs, codes_one[4:])
+
+        inputs, targets = linearity.pass_two_inputs(line, LOW, HIGH, count=LEVELS)
+        second = convert(list(inputs), timing, environment, "pass2-",
+                         workers=arguments.workers, groups=arguments.groups)
+        codes_two = [conversion.code for conversion in second]
+        figure = linearity.inl(codes_two, targets)
+    except (SimulationError, MeasurementError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+
+    record = {
+        "rate_msps": arguments.rate, "lsb_v": lsb,
+        "pass_one": {"inputs": list(map(float, low_inputs)) + list(map(float, high_inputs)), "codes": codes_one},
+        "line": {"offset": line.offset, "gain": line.gain},
+        "pass_two": {"inputs": list(map(float, inputs)), "targets": list(map(float, targets)), "codes": codes_two},
+        "decide_ns": [conversion.decide_ns for conversion in first + second],
+    }
+    (environment.folder / "ramp.json").write_text(json.dumps(record, indent=1))
+
+    for level, target, code in zip(inputs, targets, codes_two):
+        print(f"level {level:+.6f} V  line {target:7.1f}  code {code:4d}")
+    print(f"inl_lsb = {figure:.3f}")
+
+    # a conversion that never raised DONE has no decision time, so the row stays unmeasured
+    late = [index for index, conversion in enumerate(first + second) if conversion.decide_ns is None]
+    if late:
+        print(f"ramp: conversions {late} raised no DONE before the next CLK rise", file=sys.stderr)
+    else:
+        print(f"t_decide_ns = {max(record['decide_ns']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
