@@ -1,22 +1,20 @@
 * logic delay of the two most significant slices, drivers and dac arrays as loads
 
-* a half-LSB residue of the opposite sign at the second decision
-.param lsb = 1.953125m
-.param vin = {0.5 - 0.5*lsb}
-
 * supplies and references
 vsupply vddsource 0 {vdd}
 rsupply vddsource vdd 1
-vrefp vrefpsource 0 {vref}
+vrefp vrefpsource 0 dc {vref} ac 1
 rrefp vrefpsource vrefpwire 20
 lrefp vrefpwire vrefp 1n
-vrefn vrefnsource 0 0
+vrefn vrefnsource 0 dc 0 ac 1
 rrefn vrefnsource vrefnwire 20
 lrefn vrefnwire vrefn 1n
 xrefcap vrefp vrefn refcap
 vhalf half 0 {vdd/2}
 
 * clock, enable and power-down
+* en is taken in at the 3 ns fall, the one whole sampling window runs from 6 to 9 ns,
+* and the conversion starts at the 9 ns fall, so the bench spends no time on a full period
 vclk clksource 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 6n 0 6.2n {vdd} 9n {vdd} 9.2n 0)
 rclk clksource clk 50
 ven ensource 0 {vdd}
@@ -24,12 +22,15 @@ ren ensource en 50
 vpd pdsource 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
 rpd pdsource pd 50
 
+* done0 is left low because slice 0 never converts here
 xhead clk en pd wait 0 samp sampb rst start clkc done vdd 0 head
 csamp samp 0 60f
 csampb sampb 0 60f
 cdone done 0 5f
 
 xcmp topp topn clkc cp cn idle vdd 0 cmp
+ccp cp 0 10f
+ccn cn 0 10f
 
 * slices 9 and 8
 xs9 cp cn idle start eno9 rst wait lp9 ln9 lpb9 lnb9 d9 vdd 0 slice
@@ -99,36 +100,83 @@ rbnn4 bnn4 vrefn 20
 rbnn3 bnn3 vrefn 20
 rbnn2 bnn2 vrefn 20
 
-* sampled input on the top plates
-.ic v(topp)={vcm + vin/2} v(topn)={vcm - vin/2}
+* input scaled by the array gain in the control block, so the second residue is minus half an LSB
+.param lsb = 1.953125m
+vscale scale 0 {0.5*vref - 0.5*lsb}
+vtarget target 0 {0.5*lsb}
+vcommon common 0 {vcm}
+
+* the held sample: the top plates float from time zero, as after the sampling switches open
+.param vp = {vcm} vn = {vcm}
+.ic v(topp)={vp} v(topn)={vn}
 
 .control
-tran 10p 24n 0 20p
+op
+set half = $&v(half)
+set scale = $&v(scale)
+set common = $&v(common)
+set target = $&v(target)
 
-meas tran half find v(half) at=1n
-meas tran arm8 when v(xs8.armed)=$&half rise=1
-meas tran lp8early min v(lp8) from=2n to=$&arm8
-meas tran ln8early min v(ln8) from=2n to=$&arm8
+* gain from the bottom plates to the top plate, all references moved together
+ac lin 1 100k 100k
+let gain = 0.5*(mag(v(topp)) + mag(v(topn)))
+let vin = gain*$scale
+let vp = $common + vin/2
+let vn = $common - vin/2
+alterparam vp = $&vp
+alterparam vn = $&vn
+reset
+echo "input: $&vin V differential, array gain $&gain"
+set vinput = $&vin
 
-* decision 9 raises cp, decision 8 raises cn
-meas tran tlp9 trig v(cp) val=$&half rise=1 targ v(lp9) val=$&half fall=1
-meas tran tlpb9 trig v(cp) val=$&half rise=1 targ v(lpb9) val=$&half rise=1
-meas tran tln8 trig v(cn) val=$&half rise=1 targ v(ln8) val=$&half fall=1
-meas tran tlnb8 trig v(cn) val=$&half rise=1 targ v(lnb8) val=$&half rise=1
+* the comparator's input capacitance moves with its gate voltage, so the first step is not
+* exactly gain times vref/2: measure the residue before the second decision and correct once
+tran 10p 24n
+meas tran second when v(clkc)=$half rise=2
+meas tran beforep find v(topp) at=second
+meas tran beforen find v(topn) at=second
+let vin = $vinput - (beforep - beforen + $target)
+let vp = $common + vin/2
+let vn = $common - vin/2
+alterparam vp = $&vp
+alterparam vn = $&vn
+reset
+tran 10p 24n
+meas tran second when v(clkc)=$half rise=2
+meas tran beforep find v(topp) at=second
+meas tran beforen find v(topn) at=second
+let before = beforep - beforen
+echo "residue before the second decision: $&before V, aimed at minus $target V"
 
 meas tran lp9end find v(lp9) at=23.9n
 meas tran ln9end find v(ln9) at=23.9n
 meas tran lp8end find v(lp8) at=23.9n
 meas tran ln8end find v(ln8) at=23.9n
+meas tran lp7min min v(lp7) from=2n to=23.9n
+meas tran ln7min min v(ln7) from=2n to=23.9n
 
-* print only for d9 = 1, d8 = 0 and slice 8 unmoved before it armed
-let low = 0.2*half
-let high = 1.8*half - 0.1
-let resolved = lp9end < low & ln9end > high & ln8end < low & lp8end > high
-let unmoved = lp8early > high & ln8early > high
-if resolved & unmoved
-  let worst = 1e12*max(max(tlp9, tlpb9), max(tln8, tlnb8))
-  echo "t_logic_ps = $&worst"
+* d9 = 1 and d8 = 0, with both edges present
+let low = 0.2*$half
+let high = 1.8*$half - 0.1
+let resolved = lp9end lt low and ln9end gt high and ln8end lt low and lp8end gt high
+let edges = vecmax(v(cp)) gt $half and vecmax(v(cn)) gt $half and vecmax(v(xs8.armed)) gt $half
+
+* measures run only on a resolved capture, so a wrong one prints nothing instead of failing a measure
+if resolved and edges
+  meas tran arm8 when v(xs8.armed)=$half rise=1
+  meas tran lp8early min v(lp8) from=2n to=$&arm8
+  meas tran ln8early min v(ln8) from=2n to=$&arm8
+
+  meas tran tlp9 trig v(cp) val=$half rise=1 targ v(lp9) val=$half fall=1
+  meas tran tlpb9 trig v(cp) val=$half rise=1 targ v(lpb9) val=$half rise=1
+  meas tran tln8 trig v(cn) val=$half rise=1 targ v(ln8) val=$half fall=1
+  meas tran tlnb8 trig v(cn) val=$half rise=1 targ v(lnb8) val=$half rise=1
+
+  let unmoved = lp8early gt high and ln8early gt high and lp7min gt high and ln7min gt high
+  if unmoved
+    let worst = 1e12*max(max(tlp9, tlpb9), max(tln8, tlnb8))
+    echo "t_logic_ps = $&worst"
+  end
 end
 .endc
 

@@ -1,9 +1,9 @@
 * bench around the converter
 
-* supply and references
-vsupply vdd_source 0 {vdd}
+* supply and references, powered up from zero so that the operating point is trivial
+vsupply vdd_source 0 pwl(0 0 5n {vdd})
 rsupply vdd_source vdd 1
-vrefp_source vrefp_source 0 {vref}
+vrefp_source vrefp_source 0 pwl(0 0 5n {vref})
 rrefp vrefp_source vrefp_wire 20
 lrefp vrefp_wire vrefp 1n
 vrefn_source vrefn_source 0 0

@@ -15,7 +15,7 @@ rinn innsource inn 50
 cinp inp 0 1p
 cinn inn 0 1p
 
-* comparator with its slice and nor load
+* comparator, each output loaded like the ten slices
 x1 inp inn clkc cp cn idle vdd 0 cmp
 ccp cp 0 10f
 ccn cn 0 10f
@@ -29,7 +29,7 @@ set count = 128
 while $pass <= 2
   let stop = 4n + $count*8n + 1n
   set stopvalue = "$&stop"
-  tran 20p $stopvalue
+  tran 0.2n $stopvalue
   linearize v(cp) v(cn) v(inpsource) v(innsource) v(vdd)
 
   * decision of each comparison, read just before the clock falls
@@ -38,7 +38,7 @@ while $pass <= 2
   let firsthigh = -1
   let k = 0
   while k < $count
-    let decide = floor((4n + k*8n + 3.8n)/20p + 0.5)
+    let decide = floor((4n + k*8n + 3.8n)/0.2n + 0.5)
     if v(cp)[decide] > half
       if firsthigh < 0
         let firsthigh = k
@@ -50,7 +50,7 @@ while $pass <= 2
     let k = k + 1
   end
 
-  * a flip must be one clean step from cn to cp
+  * a flip is one clean step from cn to cp, with at most two undecided comparisons between
   if lastlow < 0
     break
   end
@@ -63,14 +63,14 @@ while $pass <= 2
   if firsthigh - lastlow > 3
     break
   end
-  let sample = floor((4.05n + lastlow*8n)/20p + 0.5)
+  let sample = floor((4.05n + lastlow*8n)/0.2n + 0.5)
   let below = v(inpsource)[sample] - v(innsource)[sample]
-  let sample = floor((4.05n + firsthigh*8n)/20p + 0.5)
+  let sample = floor((4.05n + firsthigh*8n)/0.2n + 0.5)
   let above = v(inpsource)[sample] - v(innsource)[sample]
   let trip = 0.5*(below + above)
   echo "pass $pass flips between $&below and $&above V"
 
-  * second pass: fine ramp across the first estimate
+  * fine ramp across the first estimate
   if $pass = 2
     set found = 1
     break

@@ -9,7 +9,7 @@ from epistep import capture, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = tuple(f"v(d{bit})" for bit in range(9, -1, -1))
-PROBES = ("v(clk)", "v(done)") + BITS + (
+PROBES = ("v(clk)", "v(done)", "v(pd)", "v(en)") + BITS + (
     "v(vinp)", "v(vinn)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.clkc)", "v(xadc.cp)", "v(xadc.cn)",
     "v(vrefp)", "i(vsupply)", "i(vrefp_source)")
 
@@ -38,9 +38,19 @@ class Timing:
     def high_ns(self):
         return 0.2 * self.period_ns
 
-    def window_start_ns(self, index):
-        """Sampling window of conversion index; the first CLK fall only takes EN in."""
-        return self.lead_ns + (index + 1) * self.period_ns
+    def rise_ns(self, index):
+        return self.lead_ns + index * self.period_ns
+
+    def fall_ns(self, index):
+        return self.rise_ns(index) + self.high_ns
+
+    def window_ns(self, conversion):
+        """Start of the sampling window of a conversion; the first CLK fall only takes EN in."""
+        return self.rise_ns(conversion + 1)
+
+    def stop_ns(self, conversions):
+        """Just past the CLK rise before which the last conversion is read."""
+        return self.window_ns(conversions) + 2.0
 
 
 @dataclass
@@ -62,40 +72,45 @@ class Environment:
             raise SimulationError(f"{missing.args[0]} is not set: run this through signoff") from None
 
 
-def input_pwl(levels, timing, vcm, sign):
+def steps(points):
+    """PWL text for (ns, volts) points, each change taking 0.2 ns."""
+    text = [f"0 {points[0][1]:.9f}"]
+    for (_, before), (time, value) in zip(points, points[1:]):
+        text.append(f"{time - 0.2:.3f}n {before:.9f} {time:.3f}n {value:.9f}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def level_inputs(levels, timing, vcm):
     """Each level settles during the conversion before its own sampling window."""
-    points = []
-    for index, level in enumerate(levels):
-        start = 0.0 if index == 0 else timing.window_start_ns(index - 1) + timing.high_ns + 2.0
-        value = vcm + sign * level / 2
-        if points:
-            points.append(f"{start - 0.5:.3f}n {points[-1].split()[1]}")
-        points.append(f"{start:.3f}n {value:.9f}")
-    return " ".join(points)
+    times = [0.0] + [timing.fall_ns(index + 1) + 2.0 for index in range(len(levels) - 1)]
+    return (steps([(time, vcm + level / 2) for time, level in zip(times, levels)]),
+            steps([(time, vcm - level / 2) for time, level in zip(times, levels)]))
 
 
-def deck(levels, timing, environment, wave_file, stop_ns=None):
-    """A deck converting every level once, in order."""
-    period = timing.period_ns
-    stop = stop_ns or timing.window_start_ns(len(levels)) + 2.0
+def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=()):
+    """A deck of the converter in its bench, powered up from zero."""
+    vdd = environment.vdd
     lines = [
-        "* epistep conversions",
+        "* epistep in its bench",
         f".include {environment.header}",
         f".include {environment.netlist}",
         f".include {ROOT / 'spice' / 'epistep.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
-        f"vclk clk_source 0 pulse(0 {environment.vdd} {timing.lead_ns}n {timing.edge_ns}n {timing.edge_ns}n "
-        f"{timing.high_ns - timing.edge_ns}n {period}n)",
-        f"ven en_source 0 {environment.vdd}",
-        "vpd pd_source 0 0",
-        f"vinp vinp_source 0 pwl({input_pwl(levels, timing, environment.vcm, +1)})",
-        f"vinn vinn_source 0 pwl({input_pwl(levels, timing, environment.vcm, -1)})",
+        f"vclk clk_source 0 pulse(0 {vdd} {timing.lead_ns}n {timing.edge_ns}n {timing.edge_ns}n "
+        f"{timing.high_ns - timing.edge_ns}n {timing.period_ns}n)",
+        f"ven en_source 0 {en or f'pwl(0 0 5n {vdd})'}",
+        f"vpd pd_source 0 {pd or '0'}",
+        f"vinp vinp_source 0 {vinp}",
+        f"vinn vinn_source 0 {vinn}",
+        *extra,
         ".save " + " ".join(PROBES),
         ".control",
-        f"tran 0.1n {stop:.3f}n 0 0.5n",
+        "rusage time",
+        f"tran 0.1n {stop_ns:.3f}n 0 0.5n",
+        "rusage time",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave_file} " + " ".join(PROBES),
+        "wrdata waves.txt " + " ".join(PROBES),
         ".endc",
         ".end",
     ]
@@ -113,26 +128,37 @@ def run_ngspice(deck_text, folder):
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
-    return text
+    return waves.read(folder / "waves.txt")
+
+
+def conversions(table, timing, environment, count):
+    """The conversions of a run, without the read that follows the CLK fall taking EN in."""
+    found = [conversion for conversion in capture.codes(table, environment.vdd, bits=BITS)
+             if conversion.rise_ns > timing.window_ns(0) + 1.0]
+    if len(found) != count:
+        raise SimulationError(f"{len(found)} conversions read, {count} expected")
+    return found
+
+
+def in_parallel(function, items, workers):
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        return list(pool.map(function, items))
+
+
+def split(items, groups):
+    size = -(-len(items) // max(1, groups))
+    return [items[start:start + size] for start in range(0, len(items), size)]
 
 
 def convert(levels, timing, environment, name, workers=1, groups=1):
     """Codes of the levels (differential volts), split over groups of single-threaded runs."""
-    size = -(-len(levels) // groups)
-    batches = [levels[start:start + size] for start in range(0, len(levels), size)]
 
     def one(item):
         index, batch = item
-        folder = environment.folder / f"{name}{index}"
-        run_ngspice(deck(batch, timing, environment, "waves.txt"), folder)
-        table = waves.read(folder / "waves.txt")
-        # the CLK fall that takes EN in starts no conversion, so its read is dropped
-        found = [conversion for conversion in capture.codes(table, environment.vdd, bits=BITS)
-                 if conversion.rise_ns > timing.window_start_ns(0) + 1.0]
-        if len(found) != len(batch):
-            raise SimulationError(f"{folder}: {len(found)} conversions read, {len(batch)} expected")
-        return found
+        vinp, vinn = level_inputs(batch, timing, environment.vcm)
+        text = deck(environment, timing, timing.stop_ns(len(batch)), vinp, vinn)
+        table = run_ngspice(text, environment.folder / f"{name}{index}")
+        return conversions(table, timing, environment, len(batch))
 
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        results = list(pool.map(one, enumerate(batches)))
+    results = in_parallel(one, list(enumerate(split(list(levels), groups))), workers)
     return [conversion for batch in results for conversion in batch]

@@ -1,37 +1,50 @@
-"""SNDR and supply current of the sine bench, read from the waveforms that its deck wrote."""
+"""SNDR and supply current of the whole converter on a coherent near-Nyquist sine."""
 
-import os
+import argparse
 import sys
-from pathlib import Path
 
-from epistep import capture, spectrum, supply, waves
+from epistep import spectrum, supply
+from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
+from epistep.waves import MeasurementError
 
 POINTS = 32
 CYCLES = 15
-PERIOD = 100e-9
-FIRST_WINDOW = 110e-9
+LEVEL_DBFS = -1.0
+PHASE_DEGREES = 17.0
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--groups", type=int, default=1, help="runs that the record is split into")
+    arguments = parser.parse_args(argv)
+
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"sine: {missing.args[0]} is not set: run this through signoff", file=sys.stderr)
-        return 1
+        environment = Environment.from_signoff()
+        timing = Timing(arguments.rate)
+        frequency = CYCLES / POINTS * arguments.rate * 1e6
+        amplitude = 10 ** (LEVEL_DBFS / 20) * environment.vref / 2
 
-    try:
-        table = waves.read(folder / "sine.txt")
+        # each run starts its sine where its first sample falls in the whole record
+        def one(item):
+            index, samples = item
+            phase = PHASE_DEGREES + 360.0 * CYCLES / POINTS * samples[0]
+            source = "sin({} {} {:.6e} 0 0 {:.6f})"
+            text = deck(environment, timing, timing.stop_ns(len(samples)),
+                        source.format(environment.vcm, amplitude, frequency, phase),
+                        source.format(environment.vcm, -amplitude, frequency, phase))
+            table = run_ngspice(text, environment.folder / f"sine{index}")
+            found = conversions(table, timing, environment, len(samples))
+            start, stop = timing.window_ns(0) * 1e-9, timing.window_ns(len(samples)) * 1e-9
+            current = supply.mean_current_ua(table, ["i(vsupply)", "i(vrefp_source)"], start, stop)
+            return found, current, len(samples)
 
-        # the first CLK fall only takes EN in
-        found = [conversion for conversion in capture.codes(table, vdd) if conversion.rise_ns > FIRST_WINDOW * 1e9 + 1]
-        if len(found) != POINTS:
-            raise waves.MeasurementError(f"{len(found)} conversions read, {POINTS} expected")
-        codes = [conversion.code for conversion in found]
+        results = in_parallel(one, list(enumerate(split(list(range(POINTS)), arguments.groups))), arguments.workers)
+        codes = [conversion.code for found, _, _ in results for conversion in found]
         sndr = spectrum.sndr_db(codes, CYCLES)
-        current = supply.mean_current_ua(table, ["i(vsupply)", "i(vrefp_source)"],
-                                         FIRST_WINDOW, FIRST_WINDOW + POINTS * PERIOD)
-    except waves.MeasurementError as error:
+        current = sum(value * count for _, value, count in results) / POINTS
+    except (SimulationError, MeasurementError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,88 @@
+"""Ramp of the whole converter at one corner, with its transfer and one conversion plotted."""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from epistep import waves
+from epistep.converter import ROOT
+
+
+def plot_transfer(record, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    second = record["pass_two"]
+    error = [code - target for code, target in zip(second["codes"], second["targets"])]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    top.plot(second["inputs"], second["codes"], "o", markersize=3)
+    top.set_ylabel("code")
+    top.set_title(f"ramp at {record['corner']}, {record['rate_msps']:g} MS/s (transistors, schematic)")
+    bottom.stem(second["inputs"], error)
+    bottom.axhline(1.0, color="red", linewidth=0.8)
+    bottom.axhline(-1.0, color="red", linewidth=0.8)
+    bottom.set_ylabel("code - line (LSB)")
+    bottom.set_xlabel("differential input (V)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_conversion(table, period_ns, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = table["time"] * 1e9
+    start = 10.0 + period_ns
+    keep = (time >= start - 2) & (time <= start + period_ns)
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
+    axes[0].plot(time[keep], table["v(clk)"][keep], label="CLK")
+    axes[0].plot(time[keep], table["v(xadc.clkc)"][keep], label="CLKC")
+    axes[0].plot(time[keep], table["v(done)"][keep], label="DONE")
+    axes[0].legend(loc="upper right", fontsize=7)
+    axes[0].set_ylabel("V")
+    axes[1].plot(time[keep], table["v(xadc.topp)"][keep], label="top plate P")
+    axes[1].plot(time[keep], table["v(xadc.topn)"][keep], label="top plate N")
+    axes[1].legend(loc="upper right", fontsize=7)
+    axes[1].set_ylabel("V")
+    residue = (table["v(xadc.topp)"] - table["v(xadc.topn)"]) * 1e3
+    axes[2].plot(time[keep], residue[keep])
+    axes[2].set_ylim(-60, 60)
+    axes[2].set_ylabel("residue (mV)")
+    axes[2].set_xlabel("time (ns)")
+    axes[0].set_title("one conversion (transistors, schematic)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--bench", default="ramp")
+    parser.add_argument("--out", default="build/sim")
+    arguments = parser.parse_args(argv)
+
+    done = subprocess.run(["signoff", "sim", "signoff/epistep.toml", arguments.bench, "--corner", arguments.corner],
+                          cwd=ROOT)
+    folder = ROOT / "build" / "signoff" / f"epistep.sim.{arguments.bench}" / "spec" / arguments.bench / arguments.corner
+    try:
+        record = json.loads((folder / "ramp.json").read_text())
+        table = waves.read(folder / "pass2-0" / "waves.txt")
+    except (OSError, ValueError, waves.MeasurementError) as error:
+        print(f"sim: the ramp left no usable results in {folder}: {error}", file=sys.stderr)
+        return 1
+    record["corner"] = arguments.corner
+
+    out = ROOT / arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    plot_transfer(record, out / f"transfer_{arguments.corner}.png")
+    plot_conversion(table, 1e3 / record["rate_msps"], out / f"conversion_{arguments.corner}.png")
+    print(f"plots in {out}")
+    return done.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
