@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -138,6 +139,15 @@ def conversions(table, timing, environment, count):
     if len(found) != count:
         raise SimulationError(f"{len(found)} conversions read, {count} expected")
     return found
+
+
+def arguments(description, argv, groups="runs that the record is split into"):
+    """Options shared by the converter-level benches."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
+    parser.add_argument("--groups", type=int, default=1, help=groups)
+    return parser.parse_args(argv)
 
 
 def in_parallel(function, items, workers):

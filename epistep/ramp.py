@@ -1,11 +1,10 @@
 """Two-pass ramp of the whole converter, run by signoff as a command bench."""
 
-import argparse
 import json
 import sys
 
 from epistep import linearity
-from epistep.converter import Environment, SimulationError, Timing, convert
+from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, convert
 from epistep.waves import MeasurementError
 
 # ends inside the range that a 2% top-plate parasitic leaves
@@ -14,11 +13,7 @@ LEVELS = 32
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
-    parser.add_argument("--groups", type=int, default=1, help="runs that pass two is split into")
-    arguments = parser.parse_args(argv)
+    arguments = converter_arguments(__doc__, argv, groups="runs that pass two is split into")
 
     try:
         environment = Environment.from_signoff()

@@ -1,10 +1,9 @@
 """SNDR and supply current of the whole converter on a coherent near-Nyquist sine."""
 
-import argparse
 import sys
 
 from epistep import spectrum, supply
-from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
+from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
 from epistep.waves import MeasurementError
 
 POINTS = 32
@@ -14,11 +13,7 @@ PHASE_DEGREES = 17.0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
-    parser.add_argument("--groups", type=int, default=1, help="runs that the record is split into")
-    arguments = parser.parse_args(argv)
+    arguments = converter_arguments(__doc__, argv)
 
     try:
         environment = Environment.from_signoff()

@@ -56,7 +56,8 @@ def main(argv=None):
     wrong = []
     for name, release, found, rises in results:
         flagged = [conversion for conversion in found if conversion.done]
-        for rise in rises:
+        # DONE is judged once the supply is up and the clock runs, so the power-up ramp is not a wake
+        for rise in rises[rises > timing.lead_ns]:
             if rise < release:
                 wrong.append(f"{name}: DONE at {rise:.1f} ns, before the release at {release:.1f} ns")
         if len(flagged) < 2:

@@ -1,0 +1,22 @@
+Metastable comparator at a zero input
+=====================================
+
+A check of three conversions at ss_cold (-0.94 V, +0.94 V and exactly 0 V) stopped in the
+third conversion with "timestep too small" at 337.5 ns. The first decision of the 0 V
+input had left CP and CN rising together for more than 2 ns.
+
+Cause
+-----
+
+The simulation is noiseless and the comparator has no mismatch at a corner run, so an
+input of exactly 0 V balances the StrongARM latch. Its regeneration starts from almost
+nothing, and the solver lost the step while both outputs crossed the slices' thresholds
+together.
+
+Fix
+---
+
+No bench converts an exactly balanced input. The same check with 1.3 mV in place of 0 V
+converted at ss_cold, with codes 25, 998 and 512. In silicon the comparator's noise and offset break the balance.
+The window logic must still survive a slow decision, so the model's late-decision case
+covers it, and that case stays on the pending list until the model exists.

@@ -34,7 +34,10 @@ RESULTS_TABLE
 | DONE | output | CMOS | rises after the tenth decision is latched, falls at the next CLK rising |
 
 A code of 0 is a differential input near -1.0 V and 1023 one near +1.0 V. A conversion that is
-still running at the next CLK rise is cut off, and its undecided bits read 0.
+still running at the next CLK rise is cut off, and its undecided bits read 0. The CLK fall that
+takes EN in starts no conversion, because the input has not been sampled yet, so the first DONE
+of a burst always flags a whole conversion. While the supply itself ramps up at power-on, DONE
+can pulse before the supply is valid; it is defined from the first CLK edge after the supply is up.
 
 ## Use
 
@@ -63,7 +66,11 @@ matplotlib, pytest) and runs `make test`.
 | `head` | 1 | CLK, EN and PD input stage, comparator clock with its settling delay, DONE buffer |
 | `refcap` | 1 | reference decoupling |
 
-The leaf cells are xschem schematics in `xschem/`. The converter above them is the hand-written
+The leaf cells are xschem schematics in `xschem/`. They are generated files: `scripts/cells.py`
+types out every cell but the array from its device table, where each device carries the reason
+for its size, and `scripts/gen_cdac.py` types out the regular array. The reasons appear beside
+the devices in the schematics too. `make netlist` rebuilds the schematics when a table changes
+and the SPICE netlists from the schematics. The converter above them is the hand-written
 netlist `spice/epistep.spice`, which also carries the estimated wire loads, grouped by the block
 that drives each net. `benches/fixture.spice` places the converter in its bench: the input and clock
 through 50 ohm, each reference through 20 ohm and 1 nH, the supply through 1 ohm, and every output
@@ -73,6 +80,46 @@ benches and holds the measurement code (code capture, the two-pass INL, SNDR and
 The design review and its findings are in `doc/design_review.rst`. Design failures met along the way
 are noted in `doc/notes/`.
 
+## Benches
+
+| Bench | Kind | What it runs | Rows |
+|---|---|---|---|
+| `delay` | deck `benches/delay.sp` | cmp, head, slices 9 and 8 (slices 7 to 0 as unarmed loads), the drivers of bits 9 and 8 and both arrays, with the held sample set on the floating top plates so that the second decision has the opposite sign at minus half an LSB | logic_delay |
+| `ramp` | command `epistep.ramp` | the converter, two-pass 32-point ramp at 10 MS/s | decisions, ramp_inl, model_agree |
+| `wake` | command `epistep.wake` | the converter woken from power-down by PD released 2 ns before a CLK fall and by EN raised 1 ns after one, every code after enable checked against the settled code | wake |
+| `sine` | command `epistep.sine` | the converter, 32 points with 15 cycles at -1 dBFS | sine_tt, current |
+| `offset` | deck `benches/offset.sp` | cmp, trip point by a slow differential ramp | offset, offset_sigma |
+| `ramp20` | command `epistep.ramp --rate 20` | the converter at 20 MS/s with 10 ns sampling | ramp_20msps |
+
+Pass one of the ramp converts each end level (+-0.94 V) four times at quarter-LSB offsets, and
+the line passes through the two mean codes. Pass two places its 32 levels at code edges of that
+line (half-integer codes), so an error below 1 LSB reads 0.5 and one above reads 1.5. An ideal
+converter therefore reads 0.5. The decision time runs from CLK falling at its pin to DONE rising
+at its pin. Current is the mean of the supply and VREFP currents over whole conversions after
+start-up. The benches read D 1 ns before each CLK rise.
+
+Two planted faults, each a patch of `scripts/cells.py` applied by `signoff run` to a copy, show
+that the benches catch a slip: `arm_without_idle` (the next slice armed without waiting for CP
+and CN to be low) must fail logic_delay, and `boost_cap_on_vss` (the boost capacitor's bottom
+plate on VSS) must fail wake.
+
 ## Simulation time
 
-SIMULATION_TIME
+A converter-level conversion is the costly unit. Each figure below is one single-threaded
+ngspice run alone on the machine, converting three levels after the 110 ns of power-up and
+enable, with the configuration's tolerances (Gear, reltol 1e-4).
+
+| Corner | Run of three conversions | Per conversion, about |
+|---|---|---|
+| tt | 230 s | 75 s |
+| ss_cold | 303 s | 100 s |
+| ff_hot | 229 s | 75 s |
+
+The tt and ff_hot figures come from the first integration of the leaf cells and the ss_cold
+figure from a later one. Looser tolerances (reltol 3e-4, with or without trtol 20) stopped
+with "timestep too small" at ss_cold and ff_hot, and the KLU solver gave no gain.
+
+The converter-level benches therefore split their records over several single-threaded runs,
+each in its own folder: the ramp runs pass one as two runs of four conversions and pass two
+as eight runs of four, four at a time, the sine runs as four runs of eight, and the wake as one
+run for each release case. BENCH_TIMES
