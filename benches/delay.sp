@@ -130,23 +130,32 @@ echo "input: $&vin V differential, array gain $&gain"
 set vinput = $&vin
 
 * the comparator's input capacitance moves with its gate voltage, so the first step is not
-* exactly gain times vref/2: measure the residue before the second decision and correct once
+* exactly gain times vref/2: measure the residue before the second decision and correct once.
+* a capture that never reaches a second decision skips the correction and fails below
 tran 10p 24n
+let second = 0
+let beforep = 0
+let beforen = 0
 meas tran second when v(clkc)=$half rise=2
 meas tran beforep find v(topp) at=second
 meas tran beforen find v(topn) at=second
-let vin = $vinput - (beforep - beforen + $target)
-let vp = $common + vin/2
-let vn = $common - vin/2
-alterparam vp = $&vp
-alterparam vn = $&vn
-reset
-tran 10p 24n
-meas tran second when v(clkc)=$half rise=2
-meas tran beforep find v(topp) at=second
-meas tran beforen find v(topn) at=second
-let before = beforep - beforen
-echo "residue before the second decision: $&before V, aimed at minus $target V"
+if second > 0
+  let vin = $vinput - (beforep - beforen + $target)
+  let vp = $common + vin/2
+  let vn = $common - vin/2
+  alterparam vp = $&vp
+  alterparam vn = $&vn
+  reset
+  tran 10p 24n
+  let second = 0
+  let beforep = 0
+  let beforen = 0
+  meas tran second when v(clkc)=$half rise=2
+  meas tran beforep find v(topp) at=second
+  meas tran beforen find v(topn) at=second
+  let before = beforep - beforen
+  echo "residue before the second decision: $&before V, aimed at minus $target V"
+end
 
 meas tran lp9end find v(lp9) at=23.9n
 meas tran ln9end find v(ln9) at=23.9n

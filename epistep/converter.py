@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -118,8 +119,7 @@ def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, folder):
-    """One single-threaded ngspice run in its own folder; any error in its log raises."""
+def simulate(deck_text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
     with open(folder / "run.log", "w") as log:
@@ -129,6 +129,21 @@ def run_ngspice(deck_text, folder):
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
+
+
+def run_ngspice(deck_text, folder):
+    """One single-threaded ngspice run in its own folder; any error in its log raises."""
+    try:
+        simulate(deck_text, folder)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+        # Gear can lose its step while a nearly balanced comparator regenerates, so such a run is
+        # repeated once with trapezoidal integration, which takes another step history
+        (folder / "run.log").rename(folder / "gear.log")
+        print(f"{error}; repeated with method=trap", file=sys.stderr)
+        simulate(deck_text.replace(".control", ".option method=trap\n.control", 1), folder)
     return waves.read(folder / "waves.txt")
 
 

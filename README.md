@@ -18,7 +18,28 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/epistep.toml` in a clean clone of commit
+d3babb6, run as CI runs it, on schematic netlists with estimated wire loads. In that run one
+ss_cold ramp run (levels 21 to 24 of pass two) stopped with "timestep too small", so the ss_cold
+ramp figures were made from the same run's other waveforms together with that run repeated
+with trapezoidal integration. That repetition is what the ramp bench now does by itself. The
+model rows wait for the Python model.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| logic_delay, CP or CN to driver input | at most 400 ps | 140.5 | 287.7 | 83.4 | met on schematics; extraction pending |
+| decisions, CLK fall to DONE | at most 80 ns | 37.2 | 60.1 | 28.1 | met |
+| ramp_inl, two-pass 32-point ramp | at most 1 LSB | 0.5 | 0.5 | 0.5 | met (0.5 is the reading of an error below 1 LSB) |
+| wake, first valid code after release | at most 1000 ns | 236.0 | 258.2 | 226.8 | met |
+| current, supply and VREFP at 10 MS/s | at most 150 uA | 77.8 | | | met |
+| sine_tt, SNDR at -1 dBFS, 4.69 MHz | at least 55 dB | 61.9 | | | met |
+| sndr_model | at least 55 dB | | | | pending, model not built |
+| model_agree | at most 1 LSB | | | | pending, model not built |
+| offset, no mismatch (reported) | none | -0.025 | -0.025 | 0.025 | resolution of the search is 0.025 mV |
+| offset_sigma, 30 samples (reported) | none | | | | not measured: one tt sample stopped with "timestep too small" |
+| ramp_20msps (stretch) | at most 1 LSB | 0.5 | | | met |
+
+Everything not built or not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Pins
 
@@ -122,4 +143,13 @@ with "timestep too small" at ss_cold and ff_hot, and the KLU solver gave no gain
 The converter-level benches therefore split their records over several single-threaded runs,
 each in its own folder: the ramp runs pass one as two runs of four conversions and pass two
 as eight runs of four, four at a time, the sine runs as four runs of eight, and the wake as one
-run for each release case. BENCH_TIMES
+run for each release case. A run that loses its step under Gear integration (a nearly
+balanced comparator decision can do that) is repeated once with trapezoidal integration, and
+the bench's log says so.
+
+In the clean-clone run above, with all benches sharing 8 cores and a `make sim` beside them,
+the spec check took 3,112 s (52 minutes). A run of four conversions took 11 to 20 minutes under
+that load. The benches that start last set the wall time, so the longest benches come first in
+the configuration. CI is therefore well over its aim of 30 minutes. The 120-minute limit
+still holds, but the conversion count or the device count must come down before the model
+and the layout add their runs.
