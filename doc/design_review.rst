@@ -30,9 +30,9 @@ row says so and the item stands in ``signoff/pending``.
        latch all started from CP at once, so a latch could be left mid-rail.
      - The resolved latch pulls X low. The comparator clock request (WAIT) comes from
        the open window. The next slice arms only when IDLE says CP and CN are both low.
-     - ``delay`` bench at every corner: its second decision has the opposite sign at a
-       half-LSB input and the figure is printed only when both decisions are right.
-       The planted fault ``arm_without_idle`` must fail it.
+     - ``delay`` bench at every corner: its second decision has the opposite sign at minus
+       half an LSB (residue measured and corrected in the bench) and the figure is printed
+       only when both decisions are right. The planted fault ``arm_without_idle`` fails it.
    * - R3
      - serious
      - A line through two quantized end codes inherits their +-0.5 LSB, so an ideal
@@ -73,7 +73,9 @@ row says so and the item stands in ``signoff/pending``.
        sine alone takes most of the CI time.
      - The sine is cut to 32 points. One conversion is timed at each corner before the
        benches grow. Planted faults aim at the short benches.
-     - Conversion time per corner in the README; wall time of ``.ci/run``.
+     - Conversion time per corner in the README. The first clean-clone run of ``.ci/run``
+       took 59 minutes with a ``make sim`` beside it, over the 30-minute aim and inside the
+       120-minute limit.
    * - R8
      - minor
      - At ff_hot with VIN = 1.0 V the discharge cascode sees about 1.5 V across it,
@@ -87,7 +89,8 @@ row says so and the item stands in ``signoff/pending``.
        bench that only timed DONE passed a wrong code.
      - PD is released at a falling CLK edge like EN. The boost capacitor stays charged
        in power-down.
-     - ``wake`` bench releases PD 2 ns before a CLK fall and checks every code.
+     - ``wake`` bench releases PD 2 ns before a CLK fall and checks every code. The planted
+       fault ``boost_cap_on_vss`` fails it.
    * - R10
      - minor
      - The chain was indexed backwards, and a conversion cut off by the next CLK rise

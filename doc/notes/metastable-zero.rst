@@ -20,3 +20,9 @@ No bench converts an exactly balanced input. The same check with 1.3 mV in place
 converted at ss_cold, with codes 25, 998 and 512. In silicon the comparator's noise and offset break the balance.
 The window logic must still survive a slow decision, so the model's late-decision case
 covers it, and that case stays on the pending list until the model exists.
+
+The same failure came back in a clean-clone run at ss_cold, on one run of four ramp levels at
+code edges (levels 21 to 24 of pass two), where the last residues are small. That run,
+repeated with ``method=trap``, converted all four levels (codes 653, 684, 716 and 747), so the
+converter benches now repeat a run that loses its step under Gear once with trapezoidal
+integration. The log of the bench says when that happens.

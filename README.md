@@ -41,6 +41,11 @@ model rows wait for the Python model.
 
 Everything not built or not met yet is listed, with its reason, in `signoff/pending`.
 
+`make sim` at tt (commit d3babb6) gave the transfer of pass two and one conversion below.
+
+![transfer at tt](doc/plots/transfer_tt.png)
+![one conversion at tt](doc/plots/conversion_tt.png)
+
 ## Pins
 
 | Pin | Direction | Level | Function |
