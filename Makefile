@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim unit signoff test clean
+.PHONY: all netlist sim sampler unit signoff test clean
 
 all: netlist
 
@@ -28,6 +28,11 @@ $(TABLED:%=xschem/%.sch) $(TABLED:%=xschem/%.sym) &: scripts/cells.py scripts/sc
 
 sim: netlist
 	$(PYTHON) -m epistep.sim --corner tt --out build/sim
+
+sampler: build/netlist/bootsw.spice
+	signoff sim benches/sampler.toml sampler --corner tt
+	signoff sim benches/sampler.toml sampler --corner ss_cold
+	signoff sim benches/sampler.toml sampler --corner ff_hot
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -72,6 +72,7 @@ Two commands serve a new user. Both run from the repository's root.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists, runs the two-pass ramp of the whole converter at the typical corner, prints its codes and INL, and writes the transfer and one conversion's waveforms to `build/sim/*.png` |
+| `make sampler` | runs the sampling switch's own deck (`benches/sampler.sp`) at the three corners: on resistance over the input range, settling, droop, pedestal and power-down hold |
 | `make test` | builds every netlist from the xschem sources, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
