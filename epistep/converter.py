@@ -142,7 +142,9 @@ def run_ngspice(deck_text, folder):
         # Gear can lose its step while a nearly balanced comparator regenerates, so such a run is
         # repeated once with trapezoidal integration, which takes another step history
         (folder / "run.log").rename(folder / "gear.log")
-        print(f"{error}; repeated with method=trap", file=sys.stderr)
+        # the notice must not repeat ngspice's wording, which marks a voided run
+        print(f"{folder.name}: the run lost its step under gear integration, repeated with method=trap "
+              f"(first log kept as gear.log)", file=sys.stderr)
         simulate(deck_text.replace(".control", ".option method=trap\n.control", 1), folder)
     return waves.read(folder / "waves.txt")
 

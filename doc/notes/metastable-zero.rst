@@ -26,3 +26,8 @@ code edges (levels 21 to 24 of pass two), where the last residues are small. Tha
 repeated with ``method=trap``, converted all four levels (codes 653, 684, 716 and 747), so the
 converter benches now repeat a run that loses its step under Gear once with trapezoidal
 integration. The log of the bench says when that happens.
+
+In the next clean-clone run the repeat converted that run, but the bench's notice of the
+repeat quoted ngspice's "timestep too small", which signoff reads as a voided run, so the
+ss_cold ramp rows were still not measured. The notice now describes the repeat in its own
+words.
