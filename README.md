@@ -156,6 +156,6 @@ the bench's log says so.
 In the clean-clone run above, with all benches sharing 8 cores and a `make sim` beside them,
 the spec check took 3,112 s (52 minutes). A run of four conversions took 11 to 20 minutes under
 that load. The benches that start last set the wall time, so the longest benches come first in
-the configuration. CI is therefore well over its aim of 30 minutes. The 120-minute limit
+the configuration. A second clean-clone run of the whole of `.ci/run`, with nothing beside it, took 48 minutes. CI is therefore well over its aim of 30 minutes. The 120-minute limit
 still holds, but the conversion count or the device count must come down before the model
 and the layout add their runs.
