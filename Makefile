@@ -22,10 +22,6 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 xschem/cdac.sch xschem/cdac.sym &: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py xschem
 
-TABLED := bootsw drv cmp slice head refcap
-$(TABLED:%=xschem/%.sch) $(TABLED:%=xschem/%.sym) &: scripts/cells.py scripts/schematic.py
-	cd scripts && $(PYTHON) cells.py ../xschem
-
 sim: netlist
 	$(PYTHON) -m epistep.sim --corner tt --out build/sim
 
