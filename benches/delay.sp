@@ -120,32 +120,24 @@ set target = $&v(target)
 * gain from the bottom plates to the top plate, all references moved together
 ac lin 1 100k 100k
 let gain = 0.5*(mag(v(topp)) + mag(v(topn)))
-let vin = gain*$scale
-let vp = $common + vin/2
-let vn = $common - vin/2
-alterparam vp = $&vp
-alterparam vn = $&vn
-reset
-echo "input: $&vin V differential, array gain $&gain"
-set vinput = $&vin
+echo "array gain $&gain"
+set gainvalue = $&gain
+set worstvalue = 0
+set found = 0
 
-* the comparator's input capacitance moves with its gate voltage, so the first step is not
-* exactly gain times vref/2: measure the residue before the second decision and correct once.
-* a capture that never reaches a second decision skips the correction and fails below
-tran 10p 24n
-let second = 0
-let beforep = 0
-let beforen = 0
-meas tran second when v(clkc)=$half rise=2
-meas tran beforep find v(topp) at=second
-meas tran beforen find v(topn) at=second
-if second > 0
-  let vin = $vinput - (beforep - beforen + $target)
+* sign 1 decides bit 9 through cp and bit 8 through cn, sign -1 the mirror image
+foreach sign 1 -1
+  let vin = $sign*$gainvalue*$scale
   let vp = $common + vin/2
   let vn = $common - vin/2
   alterparam vp = $&vp
   alterparam vn = $&vn
   reset
+  set vinput = $&vin
+
+  * the comparator's input capacitance moves with its gate voltage, so the first step is not
+  * exactly gain times vref/2: measure the residue before the second decision and correct once.
+  * a capture that never reaches a second decision skips the correction and fails below
   tran 10p 24n
   let second = 0
   let beforep = 0
@@ -153,39 +145,72 @@ if second > 0
   meas tran second when v(clkc)=$half rise=2
   meas tran beforep find v(topp) at=second
   meas tran beforen find v(topn) at=second
-  let before = beforep - beforen
-  echo "residue before the second decision: $&before V, aimed at minus $target V"
+  if second > 0
+    let vin = $vinput - (beforep - beforen + $sign*$target)
+    let vp = $common + vin/2
+    let vn = $common - vin/2
+    alterparam vp = $&vp
+    alterparam vn = $&vn
+    reset
+    tran 10p 24n
+    let second = 0
+    let beforep = 0
+    let beforen = 0
+    meas tran second when v(clkc)=$half rise=2
+    meas tran beforep find v(topp) at=second
+    meas tran beforen find v(topn) at=second
+    let before = beforep - beforen
+    echo "sign $sign: residue before the second decision $&before V, aimed at $sign times minus $target V"
+  end
+
+  let low = 0.2*$half
+  let high = 1.8*$half - 0.1
+  meas tran lp9end find v(lp9) at=23.9n
+  meas tran ln9end find v(ln9) at=23.9n
+  meas tran lp8end find v(lp8) at=23.9n
+  meas tran ln8end find v(ln8) at=23.9n
+  meas tran lp7min min v(lp7) from=2n to=23.9n
+  meas tran ln7min min v(ln7) from=2n to=23.9n
+
+  * sign 1 wants d9 = 1 and d8 = 0, sign -1 the reverse, with both edges present
+  if $sign > 0
+    let resolved = lp9end lt low and ln9end gt high and ln8end lt low and lp8end gt high
+  else
+    let resolved = ln9end lt low and lp9end gt high and lp8end lt low and ln8end gt high
+  end
+  let edges = vecmax(v(cp)) gt $half and vecmax(v(cn)) gt $half and vecmax(v(xs8.armed)) gt $half
+
+  * measures run only on a resolved capture, so a wrong one prints nothing instead of failing a measure
+  if resolved and edges
+    meas tran arm8 when v(xs8.armed)=$half rise=1
+    meas tran lp8early min v(lp8) from=2n to=$&arm8
+    meas tran ln8early min v(ln8) from=2n to=$&arm8
+    if $sign > 0
+      meas tran firstlatch trig v(cp) val=$half rise=1 targ v(lp9) val=$half fall=1
+      meas tran firstbuffer trig v(cp) val=$half rise=1 targ v(lpb9) val=$half rise=1
+      meas tran nextlatch trig v(cn) val=$half rise=1 targ v(ln8) val=$half fall=1
+      meas tran nextbuffer trig v(cn) val=$half rise=1 targ v(lnb8) val=$half rise=1
+    else
+      meas tran firstlatch trig v(cn) val=$half rise=1 targ v(ln9) val=$half fall=1
+      meas tran firstbuffer trig v(cn) val=$half rise=1 targ v(lnb9) val=$half rise=1
+      meas tran nextlatch trig v(cp) val=$half rise=1 targ v(lp8) val=$half fall=1
+      meas tran nextbuffer trig v(cp) val=$half rise=1 targ v(lpb8) val=$half rise=1
+    end
+    let unmoved = lp8early gt high and ln8early gt high and lp7min gt high and ln7min gt high
+    if unmoved
+      let slowest = 1e12*max(max(firstlatch, firstbuffer), max(nextlatch, nextbuffer))
+      echo "sign $sign: slowest edge $&slowest ps"
+      let prior = $worstvalue
+      let newworst = max(prior, slowest)
+      set worstvalue = "$&newworst"
+      let count = $found + 1
+      set found = "$&count"
+    end
+  end
 end
 
-meas tran lp9end find v(lp9) at=23.9n
-meas tran ln9end find v(ln9) at=23.9n
-meas tran lp8end find v(lp8) at=23.9n
-meas tran ln8end find v(ln8) at=23.9n
-meas tran lp7min min v(lp7) from=2n to=23.9n
-meas tran ln7min min v(ln7) from=2n to=23.9n
-
-* d9 = 1 and d8 = 0, with both edges present
-let low = 0.2*$half
-let high = 1.8*$half - 0.1
-let resolved = lp9end lt low and ln9end gt high and ln8end lt low and lp8end gt high
-let edges = vecmax(v(cp)) gt $half and vecmax(v(cn)) gt $half and vecmax(v(xs8.armed)) gt $half
-
-* measures run only on a resolved capture, so a wrong one prints nothing instead of failing a measure
-if resolved and edges
-  meas tran arm8 when v(xs8.armed)=$half rise=1
-  meas tran lp8early min v(lp8) from=2n to=$&arm8
-  meas tran ln8early min v(ln8) from=2n to=$&arm8
-
-  meas tran tlp9 trig v(cp) val=$half rise=1 targ v(lp9) val=$half fall=1
-  meas tran tlpb9 trig v(cp) val=$half rise=1 targ v(lpb9) val=$half rise=1
-  meas tran tln8 trig v(cn) val=$half rise=1 targ v(ln8) val=$half fall=1
-  meas tran tlnb8 trig v(cn) val=$half rise=1 targ v(lnb8) val=$half rise=1
-
-  let unmoved = lp8early gt high and ln8early gt high and lp7min gt high and ln7min gt high
-  if unmoved
-    let worst = 1e12*max(max(tlp9, tlpb9), max(tln8, tlnb8))
-    echo "t_logic_ps = $&worst"
-  end
+if $found = 2
+  echo "t_logic_ps = $worstvalue"
 end
 .endc
 

@@ -15,6 +15,16 @@ class Conversion:
     decide_ns: float | None
 
 
+def decision_ns(fall, read_at, done_rises, done_falls):
+    """CLK fall to the DONE rise that stays high until the read; None without one."""
+    rose = done_rises[(done_rises > fall) & (done_rises <= read_at)]
+    if not len(rose):
+        return None
+    if np.any((done_falls > rose[-1]) & (done_falls <= read_at)):
+        return None
+    return float(rose[-1] - fall) * 1e9
+
+
 def codes(waves, vdd, bits=BITS, clk="v(clk)", done="v(done)", before=1e-9):
     needed = ["time", clk, done, *bits]
     missing = [name for name in needed if name not in waves]
@@ -30,6 +40,7 @@ def codes(waves, vdd, bits=BITS, clk="v(clk)", done="v(done)", before=1e-9):
     clk_rises = crossings(time, waves[clk], half, rising=True)
     clk_falls = crossings(time, waves[clk], half, rising=False)
     done_rises = crossings(time, waves[done], half, rising=True)
+    done_falls = crossings(time, waves[done], half, rising=False)
 
     conversions = []
     for rise in clk_rises:
@@ -52,15 +63,12 @@ def codes(waves, vdd, bits=BITS, clk="v(clk)", done="v(done)", before=1e-9):
                 raise MeasurementError(f"{name} undecided at {read_at * 1e9:.3f} ns ({level:.3f} V)")
             code = 2 * code + (level > half)
 
-        # decision time
-        rose = done_rises[(done_rises > fall) & (done_rises < rise)]
-        decide_ns = float(rose[0] - fall) * 1e9 if len(rose) else None
-
+        done_at_read = bool(np.interp(read_at, time, waves[done]) > half)
         conversions.append(Conversion(
             rise_ns=float(rise) * 1e9,
             code=code,
-            done=bool(np.interp(read_at, time, waves[done]) > half),
-            decide_ns=decide_ns,
+            done=done_at_read,
+            decide_ns=decision_ns(fall, read_at, done_rises, done_falls) if done_at_read else None,
         ))
 
     if not conversions:

@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = tuple(f"v(d{bit})" for bit in range(9, -1, -1))
 PROBES = ("v(clk)", "v(done)", "v(pd)", "v(en)") + BITS + (
     "v(vinp)", "v(vinn)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.clkc)", "v(xadc.cp)", "v(xadc.cn)",
-    "v(vrefp)", "i(vsupply)", "i(vrefp_source)")
+    "v(vrefp)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)")
 
 # lines of an ngspice log that void its results
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -89,7 +88,7 @@ def level_inputs(levels, timing, vcm):
             steps([(time, vcm - level / 2) for time, level in zip(times, levels)]))
 
 
-def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=()):
+def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=(), analysis=None):
     """A deck of the converter in its bench, powered up from zero."""
     vdd = environment.vdd
     lines = [
@@ -108,7 +107,7 @@ def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=()):
         ".save " + " ".join(PROBES),
         ".control",
         "rusage time",
-        f"tran 0.1n {stop_ns:.3f}n 0 0.5n",
+        *(analysis or [f"tran 0.1n {stop_ns:.3f}n 0 0.5n"]),
         "rusage time",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -133,27 +132,18 @@ def simulate(deck_text, folder):
 
 def run_ngspice(deck_text, folder):
     """One single-threaded ngspice run in its own folder; any error in its log raises."""
-    try:
-        simulate(deck_text, folder)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-
-        # Gear can lose its step while a nearly balanced comparator regenerates, so such a run is
-        # repeated once with trapezoidal integration, which takes another step history
-        (folder / "run.log").rename(folder / "gear.log")
-        # the notice must not repeat ngspice's wording, which marks a voided run
-        print(f"{folder.name}: the run lost its step under gear integration, repeated with method=trap "
-              f"(first log kept as gear.log)", file=sys.stderr)
-        simulate(deck_text.replace(".control", ".option method=trap\n.control", 1), folder)
+    simulate(deck_text, folder)
     return waves.read(folder / "waves.txt")
 
 
 def conversions(table, timing, environment, count):
-    """The conversions of a run, without the read that follows the CLK fall taking EN in."""
+    """The conversions of a run, without the read that follows the CLK fall taking EN in.
+
+    A count, where given, must match.
+    """
     found = [conversion for conversion in capture.codes(table, environment.vdd, bits=BITS)
              if conversion.rise_ns > timing.window_ns(0) + 1.0]
-    if len(found) != count:
+    if count is not None and len(found) != count:
         raise SimulationError(f"{len(found)} conversions read, {count} expected")
     return found
 

@@ -12,6 +12,16 @@ LOW, HIGH = -0.94, 0.94
 LEVELS = 32
 
 
+def decision_time(found):
+    """Worst CLK fall to DONE of the conversions (ns); a conversion without a DONE that holds to the read fails it."""
+    if not found:
+        raise MeasurementError("no conversions to time")
+    late = [index for index, conversion in enumerate(found) if conversion.decide_ns is None]
+    if late:
+        raise MeasurementError(f"conversions {late} raised no DONE that held until the read")
+    return max(conversion.decide_ns for conversion in found)
+
+
 def main(argv=None):
     arguments = converter_arguments(__doc__, argv, groups="runs that pass two is split into")
 
@@ -48,12 +58,10 @@ def main(argv=None):
         print(f"level {level:+.6f} V  line {target:7.1f}  code {code:4d}")
     print(f"inl_lsb = {figure:.3f}")
 
-    # a conversion that never raised DONE has no decision time, so the row stays unmeasured
-    late = [index for index, conversion in enumerate(first + second) if conversion.decide_ns is None]
-    if late:
-        print(f"ramp: conversions {late} raised no DONE before the next CLK rise", file=sys.stderr)
-    else:
-        print(f"t_decide_ns = {max(record['decide_ns']):.3f}")
+    try:
+        print(f"t_decide_ns = {decision_time(first + second):.3f}")
+    except MeasurementError as error:
+        print(f"ramp: {error}", file=sys.stderr)
     return 0
 
 

@@ -1,5 +1,6 @@
 """SNDR and supply current of the whole converter on a coherent near-Nyquist sine."""
 
+import math
 import sys
 
 from epistep import spectrum, supply
@@ -10,6 +11,35 @@ POINTS = 32
 CYCLES = 15
 LEVEL_DBFS = -1.0
 PHASE_DEGREES = 17.0
+DRAWN = ["i(vsupply)", "i(vrefp_source)"]
+RETURN = ["i(vrefn_source)"]
+
+
+def amplitude(level_dbfs, vref):
+    """Peak of each input side. Full scale is 2 vref peak to peak, differential."""
+    return 10 ** (level_dbfs / 20) * vref / 2
+
+
+def signal_frequency(cycles, points, rate_msps):
+    """Frequency (Hz) of a coherent sine of cycles in points samples, below Nyquist."""
+    if int(cycles) != cycles or not 0 < cycles < points / 2:
+        raise MeasurementError(f"{cycles} cycles in {points} points is not below Nyquist")
+    if math.gcd(int(cycles), points) != 1:
+        raise MeasurementError(f"{cycles} cycles in {points} points repeat codes (common factor)")
+    return cycles / points * rate_msps * 1e6
+
+
+def current_window(timing, count):
+    """Start and stop (s) of a run's whole conversions, from the first sampling window on."""
+    if count < 1:
+        raise MeasurementError(f"a run of {count} conversions has no current window")
+    return timing.window_ns(0) * 1e-9, timing.window_ns(count) * 1e-9
+
+
+def weighted_mean(values, counts):
+    if len(values) != len(counts) or not sum(counts) > 0:
+        raise MeasurementError("runs and their conversion counts do not match")
+    return sum(value * count for value, count in zip(values, counts)) / sum(counts)
 
 
 def main(argv=None):
@@ -18,8 +48,8 @@ def main(argv=None):
     try:
         environment = Environment.from_signoff()
         timing = Timing(arguments.rate)
-        frequency = CYCLES / POINTS * arguments.rate * 1e6
-        amplitude = 10 ** (LEVEL_DBFS / 20) * environment.vref / 2
+        frequency = signal_frequency(CYCLES, POINTS, arguments.rate)
+        peak = amplitude(LEVEL_DBFS, environment.vref)
 
         # each run starts its sine where its first sample falls in the whole record
         def one(item):
@@ -27,25 +57,30 @@ def main(argv=None):
             phase = PHASE_DEGREES + 360.0 * CYCLES / POINTS * samples[0]
             source = "sin({} {} {:.6e} 0 0 {:.6f})"
             text = deck(environment, timing, timing.stop_ns(len(samples)),
-                        source.format(environment.vcm, amplitude, frequency, phase),
-                        source.format(environment.vcm, -amplitude, frequency, phase))
+                        source.format(environment.vcm, peak, frequency, phase),
+                        source.format(environment.vcm, -peak, frequency, phase))
             table = run_ngspice(text, environment.folder / f"sine{index}")
             found = conversions(table, timing, environment, len(samples))
-            start, stop = timing.window_ns(0) * 1e-9, timing.window_ns(len(samples)) * 1e-9
-            current = supply.mean_current_ua(table, ["i(vsupply)", "i(vrefp_source)"], start, stop)
-            return found, current, len(samples)
+            start, stop = current_window(timing, len(samples))
+            drawn = supply.mean_current_ua(table, DRAWN, start, stop)
+            returned = supply.mean_current_ua(table, RETURN, start, stop)
+            return found, drawn, returned, len(samples)
 
         results = in_parallel(one, list(enumerate(split(list(range(POINTS)), arguments.groups))), arguments.workers)
-        codes = [conversion.code for found, _, _ in results for conversion in found]
+        codes = [conversion.code for found, _, _, _ in results for conversion in found]
         sndr = spectrum.sndr_db(codes, CYCLES)
-        current = sum(value * count for _, value, count in results) / POINTS
+        counts = [count for _, _, _, count in results]
+        drawn = weighted_mean([value for _, value, _, _ in results], counts)
+        returned = weighted_mean([value for _, _, value, _ in results], counts)
     except (SimulationError, MeasurementError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
 
     print("codes " + " ".join(map(str, codes)))
     print(f"sndr_db = {sndr:.2f}")
-    print(f"i_total_ua = {current:.2f}")
+    print(f"i_total_ua = {drawn:.2f}")
+    # vrefn delivers a negative current: it takes back the reference current
+    print(f"i_vrefn_ua = {returned:.2f}")
     return 0
 
 

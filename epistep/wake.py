@@ -1,13 +1,20 @@
-"""First valid code after a wake from power-down, with every code after enable checked."""
+"""First valid code after a wake from power-down, with the code checked against the input."""
 
 import argparse
+import math
 import sys
 
 from epistep import waves
 from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice
 
-CONVERSIONS = 4
 WAKE_FALL = 3
+LIMIT_NS = 1000.0
+LEVEL = 0.85
+
+# the array's top-plate parasitic may shrink the range to 1.95 Vpp, and offset and
+# quantization add a little either way
+GAIN_LOW = 0.975
+MARGIN_LSB = 2
 
 
 def bursts(timing, vdd):
@@ -24,6 +31,68 @@ def bursts(timing, vdd):
     }
 
 
+def code_window(level, vref, bits=10):
+    """Lowest and highest code that a working converter can give for a differential level."""
+    lsb = 2 * vref / 2 ** bits
+    middle = 2 ** (bits - 1)
+    steps = [GAIN_LOW * level / lsb, level / lsb]
+    return math.floor(middle + min(steps)) - MARGIN_LSB, math.ceil(middle + max(steps)) + MARGIN_LSB
+
+
+def analysis(timing, release, vdd):
+    """Runs until the read after the first DONE following the release, or the limit past it.
+
+    ngspice halts at each breakpoint, so a working wake costs one conversion rather than the
+    ten that fit in the limit.
+    """
+    stop = release + LIMIT_NS + timing.period_ns + 2.0
+    lead, period = timing.lead_ns, timing.period_ns
+    return stop, [
+        f"stop when time > {release:.3f}n",
+        f"tran 0.1n {stop:.3f}n 0 0.5n",
+        "delete all",
+        f"stop when v(done) > {vdd / 2:.4f}",
+        "resume",
+        "let now = time[length(time) - 1]",
+        f"if now < {stop - 1.0:.3f}n",
+        f"  let next = {lead}n + {period}n*(floor((now - {lead}n)/{period}n) + 1) + 2n",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+    ]
+
+
+def judge(name, release, found, rises, first_edge, window):
+    """Time from release to the first DONE rise (ns), and the problems that void it.
+
+    found holds the run's conversions, rises its DONE rises (ns). DONE is judged from the first
+    CLK edge, once the supply is up.
+    """
+    problems = [f"{name}: DONE at {rise:.1f} ns, before the release at {release:.1f} ns"
+                for rise in rises if first_edge < rise < release]
+    after = sorted(rise for rise in rises if rise > release)
+    if not after:
+        return None, problems + [f"{name}: no DONE within {LIMIT_NS:.0f} ns of the release"]
+    first = after[0]
+
+    read = [conversion for conversion in found if conversion.rise_ns > first]
+    if not read or not read[0].done:
+        problems.append(f"{name}: the DONE at {first:.1f} ns does not stay high until the next read")
+    low, high = window
+    for conversion in found:
+        if conversion.done and conversion.rise_ns > release and not low <= conversion.code <= high:
+            problems.append(f"{name}: code {conversion.code} flagged by DONE, the input gives {low} to {high}")
+    return first - release, problems
+
+
+def worst(results):
+    """The slowest wake of the cases, or None when any case has a problem."""
+    if not results or any(problems or figure is None for figure, problems in results):
+        return None
+    return max(figure for figure, _ in results)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
@@ -33,49 +102,31 @@ def main(argv=None):
         environment = Environment.from_signoff()
         timing = Timing(10.0)
         vdd = environment.vdd
-        cases = bursts(timing, vdd)
-        stop = timing.stop_ns(WAKE_FALL + 1 + CONVERSIONS)
+        window = code_window(LEVEL, environment.vref)
 
-        # a fixed input near code 947, one side near the top of the switch's range, with the
-        # top plates leaked to ground by the long power-down
+        # one side near the top of the switch's range, with the top plates leaked to ground by
+        # the long power-down
         def one(item):
             index, (name, (release, en, pd)) = item
-            text = deck(environment, timing, stop, f"{environment.vcm + 0.425}", f"{environment.vcm - 0.425}",
-                        en=en, pd=pd, extra=[".ic v(xadc.topp)=0 v(xadc.topn)=0"])
+            stop, control = analysis(timing, release, vdd)
+            text = deck(environment, timing, stop, f"{environment.vcm + LEVEL / 2}", f"{environment.vcm - LEVEL / 2}",
+                        en=en, pd=pd, extra=[".ic v(xadc.topp)=0 v(xadc.topn)=0"], analysis=control)
             table = run_ngspice(text, environment.folder / f"wake{index}")
-            found = list(conversions(table, timing, environment, WAKE_FALL + 1 + CONVERSIONS))
+            found = conversions(table, timing, environment, None)
             rises = waves.crossings(table["time"], table["v(done)"], vdd / 2, rising=True) * 1e9
-            return name, release, found, rises
+            return judge(name, release, found, rises, timing.lead_ns, window)
 
-        results = in_parallel(one, list(enumerate(cases.items())), arguments.workers)
+        results = in_parallel(one, list(enumerate(bursts(timing, vdd).items())), arguments.workers)
     except (SimulationError, waves.MeasurementError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
-    worst = 0.0
-    wrong = []
-    for name, release, found, rises in results:
-        flagged = [conversion for conversion in found if conversion.done]
-        # DONE is judged once the supply is up and the clock runs, so the power-up ramp is not a wake
-        for rise in rises[rises > timing.lead_ns]:
-            if rise < release:
-                wrong.append(f"{name}: DONE at {rise:.1f} ns, before the release at {release:.1f} ns")
-        if len(flagged) < 2:
-            wrong.append(f"{name}: only {len(flagged)} conversions raised DONE")
-            continue
-        settled = flagged[-1].code
-        for conversion in flagged:
-            print(f"{name}: code {conversion.code} read at {conversion.rise_ns - 1:.1f} ns")
-            if abs(conversion.code - settled) > 1:
-                wrong.append(f"{name}: code {conversion.code} flagged by DONE, settled code is {settled}")
-        first_done = min(rise for rise in rises if rise > release)
-        worst = max(worst, first_done - release)
-
-    if wrong:
-        for line in wrong:
-            print(f"wake: {line}", file=sys.stderr)
-        return 0
-    print(f"t_valid_ns = {worst:.1f}")
+    for _, problems in results:
+        for problem in problems:
+            print(f"wake: {problem}", file=sys.stderr)
+    figure = worst(results)
+    if figure is not None:
+        print(f"t_valid_ns = {figure:.1f}")
     return 0
 
 

@@ -58,7 +58,32 @@ def test_msb_first():
 def test_done_after_read_time_is_not_done():
     found = codes(table([(5, 79.5e-9)]), VDD)
     assert found[0].done is False
-    assert found[0].decide_ns == pytest.approx(79.5)
+    assert found[0].decide_ns is None
+
+
+def test_done_glitch_is_no_decision():
+    # a 0.6 ns pulse 2 ns after the CLK fall, and DONE never rises for real
+    waves = table([(682, None)])
+    waves["v(done)"] = ramp(waves["time"], [(27e-9, VDD), (27.6e-9, 0.0)])
+    [conversion] = codes(waves, VDD)
+    assert conversion.done is False
+    assert conversion.decide_ns is None
+
+
+def test_glitch_before_the_real_rise():
+    waves = table([(682, None)])
+    waves["v(done)"] = ramp(waves["time"], [(27e-9, VDD), (27.6e-9, 0.0), (61e-9, VDD), (106e-9, 0.0)])
+    [conversion] = codes(waves, VDD)
+    assert conversion.done is True
+    assert conversion.decide_ns == pytest.approx(36.0)
+
+
+def test_done_that_falls_before_the_read():
+    waves = table([(682, None)])
+    waves["v(done)"] = ramp(waves["time"], [(45e-9, VDD), (90e-9, 0.0)])
+    [conversion] = codes(waves, VDD)
+    assert conversion.done is False
+    assert conversion.decide_ns is None
 
 
 def test_read_from_file(cases):

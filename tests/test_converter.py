@@ -1,0 +1,89 @@
+import re
+
+import numpy as np
+import pytest
+
+from epistep.capture import Conversion
+from epistep.converter import SimulationError, Timing, conversions, level_inputs, split
+from epistep.ramp import decision_time
+from epistep.waves import MeasurementError
+
+
+def pwl_points(text):
+    numbers = [float(value.rstrip("n")) for value in re.findall(r"[-+\d.e]+n?", text[4:-1])]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def value_at(text, ns):
+    times, values = pwl_points(text)
+    return float(np.interp(ns, times, values))
+
+
+def test_clock_of_ten_msps():
+    timing = Timing(10.0)
+    assert (timing.period_ns, timing.high_ns) == pytest.approx((100.0, 20.0))
+    assert (timing.rise_ns(1), timing.fall_ns(1)) == pytest.approx((110.0, 130.0))
+    assert timing.window_ns(0) == pytest.approx(110.0)
+
+
+def test_each_level_holds_through_its_own_sampling_window():
+    timing = Timing(10.0)
+    levels = [0.5, -0.25, 0.9]
+    vinp, vinn = level_inputs(levels, timing, 0.5)
+    for index, level in enumerate(levels):
+        start, end = timing.window_ns(index), timing.window_ns(index) + timing.high_ns
+        for ns in (start, end):
+            assert value_at(vinp, ns) - value_at(vinn, ns) == pytest.approx(level)
+            assert value_at(vinp, ns) + value_at(vinn, ns) == pytest.approx(1.0)
+
+
+def test_levels_change_only_after_the_window_before_closes():
+    timing = Timing(10.0)
+    vinp, _ = level_inputs([0.5, -0.5], timing, 0.5)
+    times, values = pwl_points(vinp)
+    moving = times[1:][np.diff(values) != 0]
+    assert len(moving) == 1
+    assert timing.window_ns(0) + timing.high_ns < moving[0] - 0.2 < timing.window_ns(1)
+
+
+def conversion(read_ns, decide_ns=37.0):
+    return Conversion(rise_ns=read_ns + 1.0, code=512, done=decide_ns is not None, decide_ns=decide_ns)
+
+
+def test_worst_decision_in_both_orders():
+    assert decision_time([conversion(209.0, 37.0), conversion(309.0, 61.5)]) == pytest.approx(61.5)
+    assert decision_time([conversion(209.0, 61.5), conversion(309.0, 37.0)]) == pytest.approx(61.5)
+
+
+def test_a_late_conversion_fails_the_decision_time():
+    with pytest.raises(MeasurementError, match=r"conversions \[1\]"):
+        decision_time([conversion(209.0), conversion(309.0, None)])
+    with pytest.raises(MeasurementError):
+        decision_time([])
+
+
+def test_split_keeps_order_and_count():
+    assert split(list(range(10)), 4) == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9]]
+    assert split(list(range(8)), 1) == [list(range(8))]
+
+
+def conversion_table(count, timing, vdd=1.2):
+    time = np.arange(0.0, timing.stop_ns(count) + 0.05, 0.05) * 1e-9
+    phase = ((time * 1e9 - timing.lead_ns) % timing.period_ns)
+    clk = np.where((time * 1e9 >= timing.lead_ns) & (phase < timing.high_ns), vdd, 0.0)
+    table = {"time": time, "v(clk)": clk, "v(done)": np.where(phase > 60.0, vdd, 0.0)}
+    table.update({f"v(d{bit})": np.zeros_like(time) for bit in range(10)})
+    return table
+
+
+class Run:
+    vdd = 1.2
+
+
+def test_conversion_count_must_match():
+    timing = Timing(10.0)
+    table = conversion_table(3, timing)
+    assert len(conversions(table, timing, Run, 3)) == 3
+    assert len(conversions(table, timing, Run, None)) == 3
+    with pytest.raises(SimulationError, match="3 conversions read, 4 expected"):
+        conversions(table, timing, Run, 4)
