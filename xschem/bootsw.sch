@@ -23,15 +23,15 @@ well on top so no junction opens} -330 0 0 0 0.18 0.18 {}
 C {lab_wire.sym} 0 60 0 0 {name=l4 lab=top}
 N 0 230 0 330 {}
 C {lab_wire.sym} 0 300 0 0 {name=l5 lab=bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 330 0 370 {}
 N 0 400 0 430 {}
 N 0 430 0 450 {}
 C {lab_pin.sym} 0 450 0 1 {name=l6 lab=VSS}
-T {anchor: holds the bottom
-plate at vss until the gate
-is up, so it never dips
-below vss} -40 480 0 0 0.18 0.18 {}
+T {anchor: 8u holds the
+bottom plate within 20 mV
+of vss while the gate
+charges} -40 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 400 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 330 200 330 {}
 N 200 330 200 370 {}
@@ -65,7 +65,7 @@ T {gate pull-up from
 the boost capacitor} 540 130 0 0 0.18 0.18 {}
 N 540 100 760 100 {}
 C {lab_wire.sym} 640 100 0 0 {name=l11 lab=control}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -60 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -60 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 760 -30 760 100 {}
 N 760 -90 760 -110 {}
 C {lab_pin.sym} 760 -110 0 1 {name=l12 lab=VDD}
@@ -81,7 +81,8 @@ N 1080 -60 1200 -60 {}
 C {lab_pin.sym} 1200 -60 0 1 {name=l16 lab=top}
 C {lab_pin.sym} 1040 -60 0 0 {name=l17 lab=pdb}
 T {turns M5 off at the end of sampling:
-four times M7 so it wins} 620 -220 0 0 0.18 0.18 {}
+twice M7 so it wins, no wider, as
+its overlap lifts control above vdd} 620 -220 0 0 0.18 0.18 {}
 T {keeps M5 off in power-down
 even with samp high} 1000 -200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -136,7 +137,7 @@ C {lab_pin.sym} 580 680 0 0 {name=l29 lab=PD}
 T {discharge in
 power-down} 540 750 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 620 0 1 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 740 0 1 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 740 0 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 620 1220 590 {}
 N 1220 740 1220 770 {}
 N 1220 590 1220 570 {}
@@ -151,7 +152,7 @@ N 920 680 1220 680 {}
 C {lab_wire.sym} 1060 680 0 0 {name=l32 lab=hold}
 N 1280 680 1320 680 {}
 C {lab_pin.sym} 1320 680 0 1 {name=l33 lab=SAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 340 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 340 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -300 340 -300 310 {}
 N -300 310 -300 290 {}
 C {lab_pin.sym} -300 290 0 1 {name=l34 lab=VDD}
@@ -170,7 +171,9 @@ N -300 580 -300 610 {}
 N -300 610 -300 630 {}
 C {lab_pin.sym} -300 630 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} -340 580 0 0 {name=l41 lab=SAMP}
-T {anchor pull-up in hold} -560 300 0 0 0.18 0.18 {}
+T {anchor pull-up in hold: minimum,
+as its overlap lifts the anchor
+above vdd at the samp rise} -560 300 0 0 0.18 0.18 {}
 T {releases the anchor once the
 gate is up: discharge is the
 gate clipped below vdd,
@@ -181,9 +184,9 @@ T {discharge: gate to vss
 at the end of sampling} 920 750 0 0 0.18 0.18 {}
 T {hold inverter:
 drives M13 only} 1300 560 0 0 0.18 0.18 {}
-T {hold inverter: fast fall so
-the discharge lets go at the
-start of sampling} 1300 770 0 0 0.18 0.18 {}
+T {hold inverter: minimum, a slow
+fall keeps discharge and the gate
+from kicking below vss} 1300 770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 80 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 80 1580 50 {}
