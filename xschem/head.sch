@@ -753,7 +753,7 @@ N 1260 3340 1260 3460 {}
 N 1260 3460 1280 3460 {}
 N 1020 3400 1260 3400 {}
 C {lab_wire.sym} 1140 3400 0 0 {name=l159 lab=reqd}
-C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 1320 3400 1440 3400 {}
 N 1440 3400 1440 3430 {}
 N 1440 3490 1440 3510 {}
@@ -762,8 +762,8 @@ C {lab_wire.sym} 1380 3400 0 0 {name=l161 lab=delay1}
 T {M87: fast reset} 1240 3150 0 0 0.18 0.18 {}
 T {M88 long l: current
 nearly flat over corners} 1240 3570 0 0 0.18 0.18 {}
-T {C1 sets the
-slow fall} 1480 3500 0 0 0.18 0.18 {}
+T {C1 sets the slow fall,
+at the MIM minimum area} 1480 3500 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3340 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 3460 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 3340 1780 3310 {}
@@ -813,7 +813,7 @@ N 1960 3100 2300 3100 {}
 N 2300 3100 2300 3340 {}
 N 2300 3340 2320 3340 {}
 C {lab_wire.sym} 1880 3400 0 0 {name=l170 lab=ready1}
-C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 2120 3400 2600 3400 {}
 N 2600 3400 2600 3430 {}
 N 2600 3490 2600 3510 {}
@@ -826,8 +826,8 @@ T {M93 long l: current
 nearly flat over corners} 2160 3430 0 0 0.18 0.18 {}
 T {M94 footer: starts the fall,
 keeps ready1 lightly loaded} 1980 3730 0 0 0.18 0.18 {}
-T {C2 sets the
-slow fall} 2640 3500 0 0 0.18 0.18 {}
+T {C2 sets the slow fall,
+at the MIM minimum area} 2640 3500 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 3340 0 0 {name=M96 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 3460 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2940 3340 2940 3310 {}
