@@ -4,9 +4,115 @@ K {}
 V {}
 S {}
 E {}
-T {clock, power-down and enable inputs} -40 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1060 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1180 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 940 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 940 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1060 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 940 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 2 1 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 110 0 0 {name=M15 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 230 0 0 {name=M16 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -10 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -10 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 560 0 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 440 0 1 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 500 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 500 2 1 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 2 1 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 110 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 110 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -130 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -10 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 560 0 1 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 440 0 1 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 500 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 500 2 1 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1700 2 1 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1810 0 0 {name=M35 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1930 0 0 {name=M36 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1690 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1690 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 2260 0 1 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 2140 0 1 {name=M40 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 2200 0 0 {name=M41 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2200 2 1 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1700 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1700 2 1 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1810 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1810 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1570 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1690 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 2260 0 1 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 2140 0 1 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2200 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 2200 2 1 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 110 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 230 0 0 {name=M54 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 350 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -10 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -10 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -10 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 110 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -10 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 560 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 440 0 0 {name=M62 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 560 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5340 440 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 1810 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 1930 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 2050 0 0 {name=M67 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 1690 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1690 0 0 {name=M69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 1690 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 1810 0 0 {name=M71 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 1690 0 0 {name=M72 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 1810 0 0 {name=M73 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5340 1690 0 0 {name=M74 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3460 0 0 {name=M75 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3340 0 0 {name=M76 l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 3180 0 0 {name=M77 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 3300 0 0 {name=M78 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 4060 0 0 {name=M79 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 4060 0 0 {name=M80 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3820 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3940 0 0 {name=M82 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3460 0 0 {name=M83 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3340 0 0 {name=M84 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3460 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3340 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3340 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3460 0 0 {name=M88 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 3460 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3340 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 3340 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3460 0 0 {name=M93 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 3460 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 3340 0 0 {name=M96 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 3460 0 0 {name=M97 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 3580 0 0 {name=M98 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 3340 0 0 {name=M99 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 3340 0 0 {name=M100 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 3460 0 0 {name=M101 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 3340 0 0 {name=M102 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 3460 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3340 0 0 {name=M104 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 3460 0 0 {name=M105 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5340 3340 0 0 {name=M106 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock, power-down and enable inputs} -40 -400 0 0 0.4 0.4 {}
 N 120 -60 120 -90 {}
 N 120 60 120 90 {}
 N 120 -90 120 -110 {}
@@ -19,8 +125,6 @@ N 60 60 80 60 {}
 N 120 -30 120 30 {}
 N -200 0 60 0 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 -60 420 -90 {}
 N 420 60 420 90 {}
 N 420 -90 420 -110 {}
@@ -37,8 +141,6 @@ N 420 0 560 0 {}
 C {lab_pin.sym} 560 0 0 1 {name=l6 lab=clk}
 T {M1 to M4 clock input:
 drives two flops} 40 130 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 560 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 440 120 410 {}
 N 120 560 120 590 {}
 N 120 410 120 390 {}
@@ -55,16 +157,12 @@ N 120 500 260 500 {}
 C {lab_pin.sym} 260 500 0 1 {name=l9 lab=pdb}
 T {M5, M6 pdb:
 five gate loads} 40 630 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 940 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 160 940 160 910 {}
 N 160 910 160 890 {}
 C {lab_pin.sym} 160 890 0 1 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 940 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 940 400 910 {}
 N 400 910 400 890 {}
 C {lab_pin.sym} 400 890 0 1 {name=l11 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 1060 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 1180 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 160 1090 160 1150 {}
 N 160 1210 160 1230 {}
 C {lab_pin.sym} 160 1230 0 1 {name=l12 lab=VSS}
@@ -83,8 +181,6 @@ C {lab_pin.sym} 120 1180 0 0 {name=l15 lab=pdb}
 C {lab_wire.sym} 160 1120 0 0 {name=l16 lab=nen}
 T {M7 to M10 enable nand:
 minimum} 200 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 940 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1060 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 740 940 740 910 {}
 N 740 1060 740 1090 {}
 N 740 910 740 890 {}
@@ -100,8 +196,6 @@ C {lab_wire.sym} 460 1000 0 0 {name=l19 lab=enb}
 T {M11, M12: drive the
 enq flop input} 660 1130 0 0 0.18 0.18 {}
 T {enq flop, taken in at clk falling} 1160 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 2 1 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -30 1220 -50 {}
 N 1220 -50 1460 -50 {}
 N 1460 -50 1460 -30 {}
@@ -114,16 +208,12 @@ N 1460 0 1560 0 {}
 C {lab_pin.sym} 1560 0 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 1420 0 0 0 {name=l23 lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -10 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1780 -10 1780 -40 {}
 N 1780 -40 1780 -60 {}
 C {lab_pin.sym} 1780 -60 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -10 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 -10 2020 -40 {}
 N 2020 -40 2020 -60 {}
 C {lab_pin.sym} 2020 -60 0 1 {name=l25 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 110 0 0 {name=M15 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 230 0 0 {name=M16 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 140 1780 200 {}
 N 1780 260 1780 280 {}
 C {lab_pin.sym} 1780 280 0 1 {name=l26 lab=VSS}
@@ -145,8 +235,6 @@ minimum} 1220 120 0 0 0.18 0.18 {}
 T {M15, M16 master nand: clear
 forces a stored 0
 M17, M18: minimum} 1840 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 2 1 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -30 2420 -50 {}
 N 2420 -50 2660 -50 {}
 N 2660 -50 2660 -30 {}
@@ -165,8 +253,6 @@ N 2320 -50 2420 -50 {}
 C {lab_wire.sym} 2320 0 0 0 {name=l36 lab=enqab}
 T {M23, M24 slave gate:
 minimum} 2420 120 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 440 0 1 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 560 0 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2200 440 2200 410 {}
 N 2200 560 2200 590 {}
 N 2200 410 2200 390 {}
@@ -179,8 +265,6 @@ N 2260 560 2240 560 {}
 N 2200 470 2200 530 {}
 N 2320 50 2320 500 {}
 N 2320 500 2260 500 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 500 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 500 2 1 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1660 470 1660 450 {}
 N 1660 450 1900 450 {}
 N 1900 450 1900 470 {}
@@ -203,16 +287,12 @@ T {M19, M20 master
 feedback: minimum} 2260 640 0 0 0.18 0.18 {}
 T {M21, M22 master feedback
 gate: minimum} 1660 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 110 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2980 110 2980 140 {}
 N 2980 140 2980 160 {}
 C {lab_pin.sym} 2980 160 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 110 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 110 3220 140 {}
 N 3220 140 3220 160 {}
 C {lab_pin.sym} 3220 160 0 1 {name=l45 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -10 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -130 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2980 -40 2980 -100 {}
 N 2980 -160 2980 -180 {}
 C {lab_pin.sym} 2980 -180 0 1 {name=l46 lab=VDD}
@@ -232,8 +312,6 @@ C {lab_wire.sym} 2980 -70 0 0 {name=l51 lab=enqnor}
 T {M25, M26 slave nor: clear
 forces q low
 M27, M28: series pair} 3040 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 440 0 1 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 560 0 1 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3400 440 3400 410 {}
 N 3400 560 3400 590 {}
 N 3400 410 3400 390 {}
@@ -248,8 +326,6 @@ N 2980 50 3520 50 {}
 N 3520 50 3520 500 {}
 N 3520 500 3460 500 {}
 C {lab_wire.sym} 3440 50 0 0 {name=l54 lab=enq}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 500 0 0 {name=M31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 500 2 1 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2860 470 2860 450 {}
 N 2860 450 3100 450 {}
 N 3100 450 3100 470 {}
@@ -277,21 +353,15 @@ N 900 1000 900 -50 {}
 N 900 -50 1220 -50 {}
 C {lab_wire.sym} 900 400 0 0 {name=l60 lab=enable}
 T {samp and sampb drivers} 4000 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 -10 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4180 -10 4180 -40 {}
 N 4180 -40 4180 -60 {}
 C {lab_pin.sym} 4180 -60 0 1 {name=l61 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -10 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4420 -10 4420 -40 {}
 N 4420 -40 4420 -60 {}
 C {lab_pin.sym} 4420 -60 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -10 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4660 -10 4660 -40 {}
 N 4660 -40 4660 -60 {}
 C {lab_pin.sym} 4660 -60 0 1 {name=l63 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 110 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 230 0 0 {name=M54 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 350 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4180 140 4180 200 {}
 N 4180 260 4180 320 {}
 N 4180 380 4180 400 {}
@@ -323,8 +393,6 @@ C {lab_wire.sym} 4180 170 0 0 {name=l70 lab=ns1}
 C {lab_wire.sym} 4180 290 0 0 {name=l71 lab=ns2}
 T {M53 to M55: three in series
 M56 to M58: nand pull-up} 4200 800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -10 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 110 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5060 -10 5060 -40 {}
 N 5060 110 5060 140 {}
 N 5060 -40 5060 -60 {}
@@ -341,8 +409,6 @@ N 5060 50 5300 50 {}
 C {opin.sym} 5300 50 0 0 {name=p6 lab=SAMP}
 T {M59, M60: two switch
 inputs, about 60 fF} 4980 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 440 0 0 {name=M62 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 560 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5060 440 5060 410 {}
 N 5060 560 5060 590 {}
 N 5060 410 5060 390 {}
@@ -355,8 +421,6 @@ N 5000 560 5020 560 {}
 N 5060 470 5060 530 {}
 N 4960 50 4960 500 {}
 N 4960 500 5000 500 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5340 440 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5340 560 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5360 440 5360 410 {}
 N 5360 560 5360 590 {}
 N 5360 410 5360 390 {}
@@ -376,8 +440,6 @@ samp complement} 4980 630 0 0 0.18 0.18 {}
 T {M63, M64: two switch
 inputs, about 60 fF} 5280 630 0 0 0.18 0.18 {}
 T {smpd flop, taken in at clk rising} 1160 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1700 2 1 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 1670 1220 1650 {}
 N 1220 1650 1460 1650 {}
 N 1460 1650 1460 1670 {}
@@ -390,16 +452,12 @@ N 1460 1700 1560 1700 {}
 C {lab_pin.sym} 1560 1700 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1180 1700 0 0 {name=l82 lab=clkb}
 C {lab_pin.sym} 1420 1700 0 0 {name=l83 lab=clk}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1690 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1780 1690 1780 1660 {}
 N 1780 1660 1780 1640 {}
 C {lab_pin.sym} 1780 1640 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1690 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 1690 2020 1660 {}
 N 2020 1660 2020 1640 {}
 C {lab_pin.sym} 2020 1640 0 1 {name=l85 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1810 0 0 {name=M35 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1930 0 0 {name=M36 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 1840 1780 1900 {}
 N 1780 1960 1780 1980 {}
 C {lab_pin.sym} 1780 1980 0 1 {name=l86 lab=VSS}
@@ -421,8 +479,6 @@ minimum} 1220 1820 0 0 0.18 0.18 {}
 T {M35, M36 master nand: clear
 forces a stored 0
 M37, M38: minimum} 1840 2000 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1700 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1700 2 1 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1670 2420 1650 {}
 N 2420 1650 2660 1650 {}
 N 2660 1650 2660 1670 {}
@@ -441,8 +497,6 @@ N 2320 1650 2420 1650 {}
 C {lab_wire.sym} 2320 1700 0 0 {name=l96 lab=smpdab}
 T {M43, M44 slave gate:
 minimum} 2420 1820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 2140 0 1 {name=M40 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 2260 0 1 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2200 2140 2200 2110 {}
 N 2200 2260 2200 2290 {}
 N 2200 2110 2200 2090 {}
@@ -455,8 +509,6 @@ N 2260 2260 2240 2260 {}
 N 2200 2170 2200 2230 {}
 N 2320 1750 2320 2200 {}
 N 2320 2200 2260 2200 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 2200 0 0 {name=M41 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2200 2 1 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1660 2170 1660 2150 {}
 N 1660 2150 1900 2150 {}
 N 1900 2150 1900 2170 {}
@@ -479,16 +531,12 @@ T {M39, M40 master
 feedback: minimum} 2260 2340 0 0 0.18 0.18 {}
 T {M41, M42 master feedback
 gate: minimum} 1660 2320 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 1810 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2980 1810 2980 1840 {}
 N 2980 1840 2980 1860 {}
 C {lab_pin.sym} 2980 1860 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1810 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 1810 3220 1840 {}
 N 3220 1840 3220 1860 {}
 C {lab_pin.sym} 3220 1860 0 1 {name=l105 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1690 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1570 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2980 1660 2980 1600 {}
 N 2980 1540 2980 1520 {}
 C {lab_pin.sym} 2980 1520 0 1 {name=l106 lab=VDD}
@@ -508,8 +556,6 @@ C {lab_wire.sym} 2980 1630 0 0 {name=l111 lab=smpdnor}
 T {M45, M46 slave nor: clear
 forces q low
 M47, M48: series pair} 3040 1900 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 2140 0 1 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 2260 0 1 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3400 2140 3400 2110 {}
 N 3400 2260 3400 2290 {}
 N 3400 2110 3400 2090 {}
@@ -524,8 +570,6 @@ N 2980 1750 3520 1750 {}
 N 3520 1750 3520 2200 {}
 N 3520 2200 3460 2200 {}
 C {lab_wire.sym} 3440 1750 0 0 {name=l114 lab=smpd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 2200 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 2200 2 1 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2860 2170 2860 2150 {}
 N 2860 2150 3100 2150 {}
 N 3100 2150 3100 2170 {}
@@ -552,21 +596,15 @@ N 1220 1650 1100 1650 {}
 N 1100 1650 1100 1400 {}
 C {lab_pin.sym} 1100 1400 0 0 {name=l120 lab=enq}
 T {rst and start drivers} 4000 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 1690 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4180 1690 4180 1660 {}
 N 4180 1660 4180 1640 {}
 C {lab_pin.sym} 4180 1640 0 1 {name=l121 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1690 0 0 {name=M69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4420 1690 4420 1660 {}
 N 4420 1660 4420 1640 {}
 C {lab_pin.sym} 4420 1640 0 1 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 1690 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4660 1690 4660 1660 {}
 N 4660 1660 4660 1640 {}
 C {lab_pin.sym} 4660 1640 0 1 {name=l123 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 1810 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 1930 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 2050 0 0 {name=M67 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4180 1840 4180 1900 {}
 N 4180 1960 4180 2020 {}
 N 4180 2080 4180 2100 {}
@@ -598,8 +636,6 @@ C {lab_wire.sym} 4180 1870 0 0 {name=l130 lab=nr1}
 C {lab_wire.sym} 4180 1990 0 0 {name=l131 lab=nr2}
 T {M65 to M67: three in series
 M68 to M70: nand pull-up} 4200 2500 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 1690 0 0 {name=M72 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 1810 0 0 {name=M71 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5060 1690 5060 1660 {}
 N 5060 1810 5060 1840 {}
 N 5060 1660 5060 1640 {}
@@ -612,8 +648,6 @@ N 5000 1810 5020 1810 {}
 N 5060 1720 5060 1780 {}
 N 4180 1750 5000 1750 {}
 C {lab_wire.sym} 4900 1750 0 0 {name=l134 lab=rstn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5340 1690 0 0 {name=M74 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5340 1810 0 0 {name=M73 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5360 1690 5360 1660 {}
 N 5360 1810 5360 1840 {}
 N 5360 1660 5360 1640 {}
@@ -636,8 +670,6 @@ T {M73, M74: ten slices and
 wire, about 120 fF} 5300 1880 0 0 0.18 0.18 {}
 T {wait keeper and pull-up} -40 2900 0 0 0.4 0.4 {}
 T {The pull-up is on only while clkc or rst is high and loses to any open window.} -40 2950 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3340 0 0 {name=M76 l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3460 0 0 {name=M75 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 3340 320 3310 {}
 N 320 3460 320 3490 {}
 N 320 3310 320 3290 {}
@@ -653,7 +685,6 @@ C {iopin.sym} -200 3400 0 1 {name=p4 lab=WAIT}
 T {M75, M76: threshold
 near 0.4 V, trips
 early as wait rises} 240 3530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 3180 0 0 {name=M77 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 60 3180 60 3150 {}
 N 60 3150 60 3130 {}
 C {lab_pin.sym} 60 3130 0 1 {name=l139 lab=VDD}
@@ -664,7 +695,6 @@ N 0 3100 420 3100 {}
 N 420 3100 420 3400 {}
 T {M77 keeper: long l,
 any slice overrides it} -160 3100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 3300 0 0 {name=M78 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -100 3300 -100 3270 {}
 N -100 3270 -100 3250 {}
 C {lab_pin.sym} -100 3250 0 1 {name=l140 lab=VDD}
@@ -674,16 +704,12 @@ C {lab_pin.sym} -180 3300 0 0 {name=l141 lab=pullb}
 T {M78 pull-up: ratioed,
 fights every decision,
 so kept small} -420 3460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 4060 0 0 {name=M80 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 4060 -280 4090 {}
 N -280 4090 -280 4110 {}
 C {lab_pin.sym} -280 4110 0 1 {name=l142 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 4060 0 0 {name=M79 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -40 4060 -40 4090 {}
 N -40 4090 -40 4110 {}
 C {lab_pin.sym} -40 4110 0 1 {name=l143 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 3940 0 0 {name=M82 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 3820 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -280 3910 -280 3850 {}
 N -280 3790 -280 3770 {}
 C {lab_pin.sym} -280 3770 0 1 {name=l144 lab=VDD}
@@ -707,8 +733,6 @@ T {M79, M80 nor: minimum
 M81, M82: series pair} -160 4160 0 0 0.18 0.18 {}
 T {settling delay} 760 2900 0 0 0.4 0.4 {}
 T {Both delay nodes reset straight from reqd, so a request that follows a release closely still gets the whole delay.} 760 2950 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3340 0 0 {name=M84 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 3460 0 0 {name=M83 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 3340 720 3310 {}
 N 720 3460 720 3490 {}
 N 720 3310 720 3290 {}
@@ -721,8 +745,6 @@ N 660 3460 680 3460 {}
 N 720 3370 720 3430 {}
 N 320 3400 660 3400 {}
 C {lab_wire.sym} 520 3400 0 0 {name=l153 lab=req}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3340 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3460 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 3340 1020 3310 {}
 N 1020 3460 1020 3490 {}
 N 1020 3310 1020 3290 {}
@@ -739,11 +761,9 @@ T {M83, M84: keep the
 delay line off req} 640 3530 0 0 0.18 0.18 {}
 T {M85, M86: drive two
 long gates, about 40 fF} 940 3530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3340 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 3340 1320 3310 {}
 N 1320 3310 1320 3290 {}
 C {lab_pin.sym} 1320 3290 0 1 {name=l157 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3460 0 0 {name=M88 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 3460 1320 3490 {}
 N 1320 3490 1320 3510 {}
 C {lab_pin.sym} 1320 3510 0 1 {name=l158 lab=VSS}
@@ -753,7 +773,6 @@ N 1260 3340 1260 3460 {}
 N 1260 3460 1280 3460 {}
 N 1020 3400 1260 3400 {}
 C {lab_wire.sym} 1140 3400 0 0 {name=l159 lab=reqd}
-C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 1320 3400 1440 3400 {}
 N 1440 3400 1440 3430 {}
 N 1440 3490 1440 3510 {}
@@ -764,8 +783,6 @@ T {M88 long l: current
 nearly flat over corners} 1240 3570 0 0 0.18 0.18 {}
 T {C1 sets the slow fall,
 at the MIM minimum area} 1480 3500 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3340 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 3460 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 3340 1780 3310 {}
 N 1780 3460 1780 3490 {}
 N 1780 3310 1780 3290 {}
@@ -780,19 +797,15 @@ N 1440 3400 1720 3400 {}
 C {lab_wire.sym} 1600 3400 0 0 {name=l164 lab=delay1}
 T {M89, M90:
 minimum} 1700 3530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2120 3340 2120 3310 {}
 N 2120 3310 2120 3290 {}
 C {lab_pin.sym} 2120 3290 0 1 {name=l165 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 3340 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2360 3340 2360 3310 {}
 N 2360 3310 2360 3290 {}
 C {lab_pin.sym} 2360 3290 0 1 {name=l166 lab=VDD}
 N 2120 3370 2360 3370 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3460 0 0 {name=M93 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 3460 2240 3460 {}
 C {lab_pin.sym} 2240 3460 0 1 {name=l167 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 3580 2120 3610 {}
 N 2120 3610 2120 3630 {}
 C {lab_pin.sym} 2120 3630 0 1 {name=l168 lab=VSS}
@@ -813,7 +826,6 @@ N 1960 3100 2300 3100 {}
 N 2300 3100 2300 3340 {}
 N 2300 3340 2320 3340 {}
 C {lab_wire.sym} 1880 3400 0 0 {name=l170 lab=ready1}
-C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 2120 3400 2600 3400 {}
 N 2600 3400 2600 3430 {}
 N 2600 3490 2600 3510 {}
@@ -828,8 +840,6 @@ T {M94 footer: starts the fall,
 keeps ready1 lightly loaded} 1980 3730 0 0 0.18 0.18 {}
 T {C2 sets the slow fall,
 at the MIM minimum area} 2640 3500 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 3340 0 0 {name=M96 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 3460 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2940 3340 2940 3310 {}
 N 2940 3460 2940 3490 {}
 N 2940 3310 2940 3290 {}
@@ -844,16 +854,12 @@ N 2600 3400 2880 3400 {}
 T {M95, M96:
 minimum} 2860 3530 0 0 0.18 0.18 {}
 T {comparator clock} 3200 2900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3560 3340 0 0 {name=M99 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3580 3340 3580 3310 {}
 N 3580 3310 3580 3290 {}
 C {lab_pin.sym} 3580 3290 0 1 {name=l175 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 3340 0 0 {name=M100 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3820 3340 3820 3310 {}
 N 3820 3310 3820 3290 {}
 C {lab_pin.sym} 3820 3290 0 1 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 3460 0 0 {name=M97 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 3580 0 0 {name=M98 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3580 3490 3580 3550 {}
 N 3580 3610 3580 3630 {}
 C {lab_pin.sym} 3580 3630 0 1 {name=l177 lab=VSS}
@@ -877,8 +883,6 @@ C {lab_pin.sym} 3480 3400 0 0 {name=l180 lab=req}
 C {lab_wire.sym} 3580 3520 0 0 {name=l181 lab=nc1}
 T {M97, M98 nand: fast clkc rise
 M99, M100: fast clkc fall} 3600 3660 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 3340 0 0 {name=M102 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 3460 0 0 {name=M101 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4220 3340 4220 3310 {}
 N 4220 3460 4220 3490 {}
 N 4220 3310 4220 3290 {}
@@ -896,8 +900,6 @@ C {opin.sym} 4460 3400 0 0 {name=p10 lab=CLKC}
 T {M101, M102: comparator
 clock, about 20 fF} 4140 3530 0 0 0.18 0.18 {}
 T {done buffer} 4800 2900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3340 0 0 {name=M104 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 3460 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5060 3340 5060 3310 {}
 N 5060 3460 5060 3490 {}
 N 5060 3310 5060 3290 {}
@@ -910,8 +912,6 @@ N 5000 3460 5020 3460 {}
 N 5060 3370 5060 3430 {}
 N 4880 3400 5000 3400 {}
 C {ipin.sym} 4880 3400 0 0 {name=p5 lab=DONE0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5340 3340 0 0 {name=M106 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5340 3460 0 0 {name=M105 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5360 3340 5360 3310 {}
 N 5360 3460 5360 3490 {}
 N 5360 3310 5360 3290 {}

@@ -16,11 +16,12 @@ head included, was run before and after the change:
 =====================================  ============  ============
 Figure (tt)                            1.14 x 1.14   1.14 x 1.15
 =====================================  ============  ============
-logic delay (t_logic_ps)               140.49 ps     140.51 ps
-reqd rise to ready2 rise               851.41 ps     851.92 ps
-first CLKC fall to second CLKC rise    2100.7 ps     2101.2 ps
+logic delay (t_logic_ps)               140.507 ps    140.508 ps
+reqd rise to ready2 rise               851.4 ps      851.9 ps
+second CLKC rise (time)                14180.1 ps    14181.2 ps
 =====================================  ============  ============
 
 The area grows by 0.88% and the settling delay by 0.06%, so the MIM sets only a small
-part of the delay. The two interval figures come from the bench's own deck with two
-measures added, run once outside signoff.
+part of the delay. The reqd-to-ready2 interval comes from the bench's own deck with two
+measures added, run once outside signoff. After the change the logic delay is 287.72 ps
+at ss_cold and 83.417 ps at ff_hot.
