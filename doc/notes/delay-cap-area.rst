@@ -9,8 +9,8 @@ the layout rules give as 1.30 um2 per device (MIM.f), with a minimum width of 1.
 Fix
 ---
 
-Both capacitors are now 1.14 um x 1.15 um (1.311 um2), the smallest step on the
-layout grid that meets the rule at the minimum width. The delay bench at tt, with the
+Both capacitors are now 1.14 um x 1.15 um (1.311 um2), which meets the rule
+with the width kept at its minimum. The delay bench at tt, with the
 head included, was run before and after the change:
 
 =====================================  ============  ============
