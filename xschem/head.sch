@@ -91,15 +91,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 3340 0 0 {name=M84 l=0.13u w=0.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3460 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3340 0 0 {name=M86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3340 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3460 0 0 {name=M88 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3460 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3580 0 0 {name=M107 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 3460 0 0 {name=C1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 3460 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3340 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 3340 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3460 0 0 {name=M93 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3460 0 0 {name=M93 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M108 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3700 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 3460 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 3340 0 0 {name=M96 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3560 3460 0 0 {name=M97 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -764,9 +766,16 @@ long gates, about 40 fF} 940 3530 0 0 0.18 0.18 {}
 N 1320 3340 1320 3310 {}
 N 1320 3310 1320 3290 {}
 C {lab_pin.sym} 1320 3290 0 1 {name=l157 lab=VDD}
-N 1320 3460 1320 3490 {}
-N 1320 3490 1320 3510 {}
-C {lab_pin.sym} 1320 3510 0 1 {name=l158 lab=VSS}
+N 1320 3460 1380 3460 {}
+C {lab_pin.sym} 1380 3460 0 1 {name=l158 lab=VSS}
+N 1320 3490 1320 3550 {}
+C {lab_wire.sym} 1320 3520 0 0 {name=l300 lab=tail1}
+N 1280 3580 1240 3580 {}
+C {lab_pin.sym} 1240 3580 0 0 {name=l301 lab=VDD}
+N 1320 3580 1380 3580 {}
+C {lab_pin.sym} 1380 3580 0 1 {name=l302 lab=VSS}
+N 1320 3610 1320 3640 {}
+C {lab_pin.sym} 1320 3640 0 1 {name=l303 lab=VSS}
 N 1320 3370 1320 3430 {}
 N 1280 3340 1260 3340 {}
 N 1260 3340 1260 3460 {}
@@ -779,10 +788,13 @@ N 1440 3490 1440 3510 {}
 C {lab_pin.sym} 1440 3510 0 1 {name=l160 lab=VSS}
 C {lab_wire.sym} 1380 3400 0 0 {name=l161 lab=delay1}
 T {M87: fast reset} 1240 3150 0 0 0.18 0.18 {}
-T {M88 long l: current
-nearly flat over corners} 1240 3570 0 0 0.18 0.18 {}
+T {M88 switch: small, so
+reqd barely couples
+into delay1} 1100 3470 0 0 0.18 0.18 {}
+T {M107 long l, gate on vdd:
+current nearly flat over corners} 1240 3670 0 0 0.18 0.18 {}
 T {C1 sets the slow fall,
-at the MIM minimum area} 1480 3500 0 0 0.18 0.18 {}
+about 10 fF} 1480 3500 0 0 0.18 0.18 {}
 N 1780 3340 1780 3310 {}
 N 1780 3460 1780 3490 {}
 N 1780 3310 1780 3290 {}
@@ -806,11 +818,17 @@ C {lab_pin.sym} 2360 3290 0 1 {name=l166 lab=VDD}
 N 2120 3370 2360 3370 {}
 N 2120 3460 2240 3460 {}
 C {lab_pin.sym} 2240 3460 0 1 {name=l167 lab=VSS}
-N 2120 3580 2120 3610 {}
-N 2120 3610 2120 3630 {}
-C {lab_pin.sym} 2120 3630 0 1 {name=l168 lab=VSS}
+N 2120 3700 2120 3730 {}
+N 2120 3730 2120 3750 {}
+C {lab_pin.sym} 2120 3750 0 1 {name=l168 lab=VSS}
+N 2120 3610 2120 3670 {}
+C {lab_wire.sym} 2120 3640 0 0 {name=l304 lab=slow2}
+N 2080 3580 2040 3580 {}
+C {lab_pin.sym} 2040 3580 0 0 {name=l305 lab=VDD}
+N 2120 3580 2240 3580 {}
+C {lab_pin.sym} 2240 3580 0 1 {name=l306 lab=VSS}
 N 2120 3490 2120 3550 {}
-C {lab_wire.sym} 2120 3520 0 0 {name=l169 lab=slow2}
+C {lab_wire.sym} 2120 3520 0 0 {name=l169 lab=tail2}
 N 2120 3370 2120 3430 {}
 N 2080 3340 2060 3340 {}
 N 2060 3340 2060 3460 {}
@@ -819,8 +837,8 @@ N 2060 3340 2060 3000 {}
 N 2060 3000 1220 3000 {}
 N 1220 3000 1220 3400 {}
 N 1780 3400 1960 3400 {}
-N 1960 3400 1960 3580 {}
-N 1960 3580 2080 3580 {}
+N 1960 3400 1960 3700 {}
+N 1960 3700 2080 3700 {}
 N 1960 3400 1960 3100 {}
 N 1960 3100 2300 3100 {}
 N 2300 3100 2300 3340 {}
@@ -834,12 +852,15 @@ C {lab_wire.sym} 2500 3400 0 0 {name=l172 lab=delay2}
 T {M91: fast reset} 2040 3150 0 0 0.18 0.18 {}
 T {M92: holds the
 node until ready1} 2280 3150 0 0 0.18 0.18 {}
-T {M93 long l: current
-nearly flat over corners} 2160 3430 0 0 0.18 0.18 {}
+T {M93 switch: small, so
+reqd barely couples
+into delay2} 2160 3400 0 0 0.18 0.18 {}
+T {M108 long l, gate on vdd:
+current nearly flat over corners} 2260 3560 0 0 0.18 0.18 {}
 T {M94 footer: starts the fall,
-keeps ready1 lightly loaded} 1980 3730 0 0 0.18 0.18 {}
+keeps ready1 lightly loaded} 1980 3850 0 0 0.18 0.18 {}
 T {C2 sets the slow fall,
-at the MIM minimum area} 2640 3500 0 0 0.18 0.18 {}
+about 10 fF} 2640 3500 0 0 0.18 0.18 {}
 N 2940 3340 2940 3310 {}
 N 2940 3460 2940 3490 {}
 N 2940 3310 2940 3290 {}
