@@ -1,5 +1,5 @@
 * comparator trip point from two differential ramps
-.param vstart=-64m vstop=64m count=128
+.param vstart=-64m vstop=64m count=64
 
 * supply and clock
 vsupply supply 0 {vdd}
@@ -22,68 +22,62 @@ ccn cn 0 10f
 cidle idle 0 10f
 
 .control
-save v(cp) v(cn) v(inpsource) v(innsource) v(vdd)
+save v(cp) v(cn) v(vdd)
 set found = 0
 set pass = 1
-set count = 128
+set count = 64
+set low = -0.064
+set high = 0.064
 while $pass <= 2
   let stop = 4n + $count*8n + 1n
   set stopvalue = "$&stop"
   tran 0.2n $stopvalue
-  linearize v(cp) v(cn) v(inpsource) v(innsource) v(vdd)
+  linearize v(cp) v(cn) v(vdd)
 
-  * decision of each comparison, read just before the clock falls
+  * decision of each comparison, read just before the clock falls. a comparison left
+  * undecided counts half, so a few noisy or slow decisions near the trip move it by a step at most
   let half = 0.5*v(vdd)[0]
-  let lastlow = -1
-  let firsthigh = -1
+  let below = 0
+  let above = 0
   let k = 0
   while k < $count
     let decide = floor((4n + k*8n + 3.8n)/0.2n + 0.5)
     if v(cp)[decide] > half
-      if firsthigh < 0
-        let firsthigh = k
+      let above = above + 1
+    else
+      if v(cn)[decide] > half
+        let below = below + 1
       end
-    end
-    if v(cn)[decide] > half
-      let lastlow = k
     end
     let k = k + 1
   end
+  echo "pass $pass: $&below low, $&above high of $count"
+  if below < 1
+    break
+  end
+  if above < 1
+    break
+  end
 
-  * a flip is one clean step from cn to cp, with at most two undecided comparisons between
-  if lastlow < 0
-    break
-  end
-  if firsthigh < 0
-    break
-  end
-  if firsthigh <= lastlow
-    break
-  end
-  if firsthigh - lastlow > 3
-    break
-  end
-  let sample = floor((4.05n + lastlow*8n)/0.2n + 0.5)
-  let below = v(inpsource)[sample] - v(innsource)[sample]
-  let sample = floor((4.05n + firsthigh*8n)/0.2n + 0.5)
-  let above = v(inpsource)[sample] - v(innsource)[sample]
-  let trip = 0.5*(below + above)
-  echo "pass $pass flips between $&below and $&above V"
-
-  * fine ramp across the first estimate
+  * the trip lies between the last comparison that should read low and the next, each taken
+  * at its clock rise 50 ps after the start of its slot
+  let index = below + 0.5*($count - below - above) - 0.5
+  let trip = ($low) + (($high) - ($low))*(index*8n + 0.05n)/($count*8n)
   if $pass = 2
     set found = 1
     break
   end
-  let low = trip - 1.6m
-  let high = trip + 1.6m
-  set lowvalue = "$&low"
-  set highvalue = "$&high"
-  alterparam vstart = $lowvalue
-  alterparam vstop = $highvalue
-  alterparam count = 64
+
+  * fine ramp across the first estimate, in 0.1 mV steps
+  let lowend = trip - 1.6m
+  let highend = trip + 1.6m
+  set low = "$&lowend"
+  set high = "$&highend"
+  alterparam vstart = $low
+  alterparam vstop = $high
+  alterparam count = 32
   reset
-  set count = 64
+  set count = 32
   set pass = 2
 end
 
@@ -91,7 +85,7 @@ if $found = 1
   let vos = 1000*trip
   echo "vos_mv = $&vos"
 else
-  echo "no clean flip found, no offset printed"
+  echo "no trip within the ramp, no offset printed"
 end
 .endc
 .end

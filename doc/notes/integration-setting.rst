@@ -1,0 +1,52 @@
+Integration setting of the benches
+==================================
+
+Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4``, at
+every corner, and a run that fails fails its bench. Looser settings were tried to cut the
+cost of the converter-level benches, which spend about 90% of their CPU time evaluating
+the PSP transistor models (the matrix factor and solve take the rest).
+
+Runs of power-up and two conversions
+------------------------------------
+
+Each run below converts the levels +0.3 V and -0.5031 V at tt in one single-threaded
+ngspice run with the netlists of the time. "Old head" is the settling delay before the fix
+in ``head-settling-delay.rst``.
+
+============================  ========  =============  ===========  ===============
+Setting                       Circuit   CPU time (s)   Codes        Decision (ns)
+============================  ========  =============  ===========  ===============
+gear, reltol 1e-4             old head  161            667, 251     37.06, 36.89
+trap, reltol 1e-4             old head  129            667, 251     37.20, 37.05
+trap, reltol 3e-4, gmin 1e-10 old head  100            667, 251     37.35, 37.25
+gear, reltol 1e-3             old head  stopped at 142.8 ns
+trap, reltol 2e-4 or 3e-4     old head  stopped at 2.4 ns and 2.7 ns (power-up)
+gear, reltol 1e-4             new head  191            667, 251     36.91, 36.65
+trap, reltol 1e-4, trtol 30   new head  stopped at 143.0 ns
+trap, reltol 2e-4, trtol 30   new head  stopped at 2.4 ns (power-up)
+gear, reltol 1e-3 with KLU    new head  stopped at 135.7 ns
+============================  ========  =============  ===========  ===============
+
+Every stop was "timestep too small" with ngspice naming the supply node. The saved
+waveforms of the failing runs point at two kinds of event: an internal node of a stack
+whose devices are both off (the head's delay stack during power-up) and the comparator
+clock's rising edge, where the clock NAND's internal node and the comparator's tail switch
+on together. The earlier head made this worse, because its delay nodes swung 0.6 V past
+both rails. Adding ``gmin``, ``rshunt``, ``cshunt`` or a larger iteration limit moved the
+stop to another edge without removing it, and ``cshunt`` also shifted the codes by 7 and
+12 LSB, because it hangs 0.1 fF on the internal node of each of the 1,024 array units.
+
+The comparator alone shows the same failure near its trip point. In the offset bench under
+mismatch, sample 21 at tt stopped with "timestep too small" at the supply node under gear
+and reltol 1e-4, and converged under the same setting with 20 pF across the bench supply or
+with the supply resistor at 1 mOhm. The supply node behind the bench's 1 ohm carries only
+device capacitance, so it is the stiffest node of every bench.
+
+Choice
+------
+
+``method=trap reltol=1e-4`` converged in every trial above that used it, including three
+conversions at ss_cold and at ff_hot with an input at half an LSB (codes 667, 251 and 512
+at both corners; decision times 63.7 ns at ss_cold and 26.4 ns at ff_hot). It is about 20%
+faster than gear at the same tolerance. Its codes equal gear's, and its decision times are
+within 0.5% of gear's on the runs of the table.
