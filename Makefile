@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim sampler unit signoff test clean
+.PHONY: all netlist sim sampler crossings unit signoff test clean
 
 all: netlist
 
@@ -44,3 +44,11 @@ test: netlist unit signoff
 
 clean:
 	rm -rf build
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_hot
+CROSSING_BENCHES := delay offset sampler bootstart wake
+crossings: netlist
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	done; done

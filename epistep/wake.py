@@ -11,9 +11,9 @@ WAKE_FALL = 3
 LIMIT_NS = 1000.0
 LEVEL = 0.85
 
-# the array's top-plate parasitic may shrink the range to 1.95 Vpp, and offset and
-# quantization add a little either way
-GAIN_LOW = 0.975
+# the array's top-plate parasitic may shrink the range from 2.0 to 1.95 Vpp, which moves codes
+# away from mid-scale, and offset and quantization add a little either way
+RANGE_SHRINK = 1.95 / 2.0
 MARGIN_LSB = 2
 
 
@@ -35,7 +35,7 @@ def code_window(level, vref, bits=10):
     """Lowest and highest code that a working converter can give for a differential level."""
     lsb = 2 * vref / 2 ** bits
     middle = 2 ** (bits - 1)
-    steps = [GAIN_LOW * level / lsb, level / lsb]
+    steps = [level / lsb, level / (lsb * RANGE_SHRINK)]
     return math.floor(middle + min(steps)) - MARGIN_LSB, math.ceil(middle + max(steps)) + MARGIN_LSB
 
 

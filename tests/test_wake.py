@@ -3,7 +3,7 @@ import pytest
 from epistep.capture import Conversion
 from epistep.wake import code_window, judge, worst
 
-WINDOW = (934, 950)
+WINDOW = (945, 961)
 
 
 def converted(read_ns, code=947, done=True, decide_ns=37.0):
@@ -11,14 +11,14 @@ def converted(read_ns, code=947, done=True, decide_ns=37.0):
 
 
 def test_window_of_the_wake_level():
-    # 0.85 V is 435.2 LSB above mid-scale, and the range may shrink by 2.5%
-    assert code_window(0.85, 1.0) == (934, 950)
-    assert code_window(-0.85, 1.0) == (74, 90)
+    # 0.85 V is 435.2 LSB above mid-scale, and 446.4 LSB in a range shrunk to 1.95 Vpp
+    assert code_window(0.85, 1.0) == (945, 961)
+    assert code_window(-0.85, 1.0) == (63, 79)
 
 
 def test_window_scales_with_the_reference():
     low, high = code_window(0.85, 0.5)
-    assert (low, high) == (1358, 1385)
+    assert (low, high) == (1380, 1407)
 
 
 def test_first_done_after_release():
@@ -47,11 +47,11 @@ def test_wrong_code_is_caught_even_when_steady():
 
 
 def test_codes_at_both_edges_of_the_window():
-    found = [converted(509.0, code=934), converted(609.0, code=950)]
+    found = [converted(509.0, code=945), converted(609.0, code=961)]
     assert judge("case", 328.0, found, [467.0, 567.0], 10.0, WINDOW)[1] == []
-    found = [converted(509.0, code=933)]
+    found = [converted(509.0, code=944)]
     assert judge("case", 328.0, found, [467.0], 10.0, WINDOW)[1] != []
-    found = [converted(509.0, code=951)]
+    found = [converted(509.0, code=962)]
     assert judge("case", 328.0, found, [467.0], 10.0, WINDOW)[1] != []
 
 
