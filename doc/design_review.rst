@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. R1 to R12
 come from the first review of the architecture. R13 and R14 come from a second reading
-of the plan and the specification. Each row gives the failing case, its severity, the
+of the plan and the specification. R15 to R24 come from a review of the first cut (its
+netlists, benches, measurement code and documents), and R25 from the simulations that
+chose the integration setting. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
 row says so and the item stands in ``signoff/pending``.
 
@@ -73,9 +75,7 @@ row says so and the item stands in ``signoff/pending``.
        sine alone takes most of the CI time.
      - The sine is cut to 32 points. One conversion is timed at each corner before the
        benches grow. Planted faults aim at the short benches.
-     - Conversion time per corner in the README. The first clean-clone run of ``.ci/run``
-       took 59 minutes with a ``make sim`` beside it, over the 30-minute aim and inside the
-       120-minute limit.
+     - Conversion time per corner and the CPU time of ``.ci/run`` in the README (see R24).
    * - R8
      - minor
      - At ff_hot with VIN = 1.0 V the discharge cascode sees about 1.5 V across it,
@@ -89,8 +89,9 @@ row says so and the item stands in ``signoff/pending``.
        bench that only timed DONE passed a wrong code.
      - PD is released at a falling CLK edge like EN. The boost capacitor stays charged
        in power-down.
-     - ``wake`` bench releases PD 2 ns before a CLK fall and checks every code. The planted
-       fault ``boost_cap_on_vss`` fails it.
+     - ``wake`` bench releases PD 2 ns before a CLK fall and checks every code against
+       the input. The planted fault ``boost_cap_on_vss`` fails the switch's own start-up
+       row ``sampler_start`` (``bootstart`` bench).
    * - R10
      - minor
      - The chain was indexed backwards, and a conversion cut off by the next CLK rise
@@ -119,8 +120,8 @@ row says so and the item stands in ``signoff/pending``.
      - The head takes ENQ at CLK falling and SMPD (a whole sampling window has run) at
        the next CLK rise. The slices stay in reset until the fall that ends that
        window.
-     - ``wake`` bench fails when any DONE after enable carries a code other than the
-       settled one.
+     - ``wake`` bench fails when any DONE after enable carries a code outside the range
+       that the input allows, or when DONE rises before the release.
    * - R14
      - serious
      - Pass two of the ramp placed levels at code centres of the line. Code and line
@@ -128,3 +129,97 @@ row says so and the item stands in ``signoff/pending``.
      - Pass two places its 32 levels at code edges of the line (half-integer codes).
        An error below 1 LSB reads 0.5 and one above reads 1.5.
      - Unit tests of the linearity code (bows of 0.8 and 1.4 LSB); ``ramp`` bench.
+   * - R15
+     - serious
+     - A low-impedance board reference (2 ohm and 2 nH a pin) rings on the 5 pF
+       ``refcap`` at ff, 1.32 V, -40 C, and the top plates are 7.4 mV off at the second
+       decision.
+     - REFCAP_FIX
+     - ``reference`` bench at both board sources and every corner (project row
+       ``reference_settle``).
+   * - R16
+     - serious
+     - Every leaf schematic was a grid of devices joined only by labels, typed out from a
+       device table, so the StrongARM, the domino and the bootstrap loop could not be
+       recognised in xschem.
+     - ``bootsw``, ``cmp``, ``drv``, ``slice``, ``head`` and ``refcap`` are drawn with
+       wires in the usual arrangement, each size's reason beside its device. Only the
+       array is still typed out by ``scripts/gen_cdac.py``.
+     - Each redrawn cell was compared once with the netlist it replaced: ``slice`` and
+       ``drv`` byte-identical (also netgen: circuits match uniquely), ``bootsw`` and
+       ``head`` by sorted device list (identical), CMP_COMPARE. The ``delay`` bench gave
+       140.507 ps at tt before and after.
+   * - R17
+     - serious
+     - A converter run that lost its step under Gear was repeated with trapezoidal
+       integration, worded so that signoff did not see the failed run.
+     - One setting, ``method=trap reltol=1e-4``, for every run at every corner. A run that
+       fails fails its bench.
+     - Comparison with Gear at reltol 1e-4 on converging runs in
+       ``doc/notes/integration-setting.rst`` (codes equal, decision times within 0.5%).
+   * - R18
+     - serious
+     - A 0.6 ns DONE glitch after CLK falls, on a conversion whose DONE never rises, gave
+       a decision time of 1.9 ns.
+     - The decision time runs to the DONE rise that stays high until the read. A
+       conversion without one has no decision time, and the row is not met.
+     - Unit tests with a glitch, with a glitch before the real rise and with a DONE that
+       falls before the read.
+   * - R19
+     - serious
+     - A hand estimate put the comparator's input-referred noise at 0.55 to 0.7 mV rms,
+       over the 0.4 mV budget.
+     - NOISE_FIX
+     - ``noise`` bench from ``.noise`` at every corner, an estimate (project row
+       ``comparator_noise``).
+   * - R20
+     - serious
+     - The judgements of the sine, wake and ramp benches had no unit tests, so halving
+       the sine amplitude or taking a best instead of a worst passed.
+     - Each judgement is a function (amplitude, signal bin, current window, first DONE
+       after release, code range, worst of the cases, worst decision time, conversion
+       count, level timing) with a known-answer test.
+     - ``tests/test_sine.py``, ``tests/test_wake.py``, ``tests/test_converter.py``, both
+       orders wherever a worst is picked, and garbled inputs that fail.
+   * - R21
+     - serious
+     - The README's results mixed a signoff run with figures from waveforms and a
+       repeated run.
+     - Figures come only from one whole ``signoff run`` of a named commit, each marked
+       schematic, extracted or model.
+     - README.
+   * - R22
+     - minor
+     - The sampler's VGS and VGD reached 1.40 V at ff_hot clock edges, and the head's
+       delay capacitors were under the MIM minimum area.
+     - The sampler's anchor widened and three devices narrowed (``doc/notes/sampler-stress.rst``).
+       The head's delay capacitors are 2.6 um x 2.6 um.
+     - ``make sampler`` at ff_hot: 1.353 V, still over the 1.32 V budget, in
+       ``signoff/pending``. The MIM area waits for drc once the head is drawn in Magic.
+   * - R23
+     - minor
+     - The delay bench timed one sign per slice, and the wake bench checked codes against
+       the last flagged code, so a steady wrong code passed.
+     - The delay bench also runs the mirrored input (bit 9 through CN, bit 8 through CP)
+       and reports the worst of both. Wake codes are checked against the input, and the
+       record reaches 1 us past the release unless the first flagged code comes earlier.
+     - ``delay`` and ``wake`` benches; ``tests/test_wake.py``.
+   * - R24
+     - serious
+     - The first cut's ``.ci/run`` used 375 CPU-minutes, over three hours on a 2-core
+       machine.
+     - Converter runs of eight conversions (fewer power-ups), a wake run that ends at the
+       first flagged code, the offset ramp halved, the sampler fault on a 3-second bench,
+       trapezoidal integration. Looser tolerances were tried and stop with "timestep too
+       small" (``doc/notes/integration-setting.rst``).
+     - CPU time printed by ``.ci/run`` and recorded in the README. It stays over the
+       150-minute aim and is listed in ``signoff/pending``.
+   * - R25
+     - serious
+     - The head's settling-delay nodes swung to 1.78 V and -0.60 V on every bit, because
+       the gate of the long pull-down device was reqd itself and coupled into a 2 fF
+       node. The delay came from discharging that overshoot.
+     - A small switch on reqd above a long device whose gate is on VDD, and 2.6 um x
+       2.6 um capacitors (``doc/notes/head-settling-delay.rst``).
+     - Waveforms of the head in a tt run of two conversions. The decision time at tt
+       stays at 36.9 ns.

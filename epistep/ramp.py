@@ -32,7 +32,7 @@ def main(argv=None):
 
         low_inputs, high_inputs = linearity.pass_one_inputs(LOW, HIGH, lsb)
         first = convert(list(low_inputs) + list(high_inputs), timing, environment, "pass1-",
-                        workers=arguments.workers, groups=1)
+                        workers=arguments.workers, groups=min(2, arguments.groups))
         codes_one = [conversion.code for conversion in first]
         line = linearity.fit_line(low_inputs, codes_one[:4], high_inputs, codes_one[4:])
 

@@ -99,8 +99,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3340 0 0 {name=M90 l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3340 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 3340 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3460 0 0 {name=M93 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M108 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3700 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3700 0 0 {name=M108 l=4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3580 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2600 3460 0 0 {name=C2 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 3460 0 0 {name=M95 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 3340 0 0 {name=M96 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -823,8 +823,8 @@ N 2120 3730 2120 3750 {}
 C {lab_pin.sym} 2120 3750 0 1 {name=l168 lab=VSS}
 N 2120 3610 2120 3670 {}
 C {lab_wire.sym} 2120 3640 0 0 {name=l304 lab=slow2}
-N 2080 3580 2040 3580 {}
-C {lab_pin.sym} 2040 3580 0 0 {name=l305 lab=VDD}
+N 2080 3700 2040 3700 {}
+C {lab_pin.sym} 2040 3700 0 0 {name=l305 lab=VDD}
 N 2120 3580 2240 3580 {}
 C {lab_pin.sym} 2240 3580 0 1 {name=l306 lab=VSS}
 N 2120 3490 2120 3550 {}
@@ -837,8 +837,8 @@ N 2060 3340 2060 3000 {}
 N 2060 3000 1220 3000 {}
 N 1220 3000 1220 3400 {}
 N 1780 3400 1960 3400 {}
-N 1960 3400 1960 3700 {}
-N 1960 3700 2080 3700 {}
+N 1960 3400 1960 3580 {}
+N 1960 3580 2080 3580 {}
 N 1960 3400 1960 3100 {}
 N 1960 3100 2300 3100 {}
 N 2300 3100 2300 3340 {}
@@ -856,9 +856,10 @@ T {M93 switch: small, so
 reqd barely couples
 into delay2} 2160 3400 0 0 0.18 0.18 {}
 T {M108 long l, gate on vdd:
-current nearly flat over corners} 2260 3560 0 0 0.18 0.18 {}
+current nearly flat over corners,
+source on vss so no channel floats} 2260 3680 0 0 0.18 0.18 {}
 T {M94 footer: starts the fall,
-keeps ready1 lightly loaded} 1980 3850 0 0 0.18 0.18 {}
+keeps ready1 lightly loaded} 2260 3560 0 0 0.18 0.18 {}
 T {C2 sets the slow fall,
 about 10 fF} 2640 3500 0 0 0.18 0.18 {}
 N 2940 3340 2940 3310 {}
