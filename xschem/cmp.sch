@@ -91,16 +91,16 @@ C {opin.sym} 1020 160 0 0 {name=p5 lab=CN}
 C {opin.sym} 1480 310 0 0 {name=p6 lab=IDLE}
 C {iopin.sym} -1000 0 2 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 720 1 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 520 0 0 {name=M1 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 520 0 0 {name=M1 l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 520 2 0 {name=l1 lab=VSS}
-T {input pair: l=0.4u for a low vth,
-small gate keeps the top plate light} -460 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 520 0 1 {name=M2 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: l=0.4u for a low vth, 6u for
+noise, about 8 fF on each top plate} -460 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 520 0 1 {name=M2 l=0.4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 520 0 0 {name=l2 lab=VSS}
 T {matches M1} 240 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 650 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail switch: wider than the pair,
-so its drop stays small} 100 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 650 0 0 {name=M3 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: narrow and long, limits the current
+at ff_hot so the pair integrates longer} 100 630 0 0 0.2 0.2 {}
 C {lab_wire.sym} 0 550 0 0 {name=l3 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 320 0 1 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 320 0 0 {name=l4 lab=VSS}
@@ -132,16 +132,16 @@ carries over} -880 25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 120 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=l13 lab=CLKC}
 T {matches M10} 720 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -880 120 0 1 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cp buffer: drives ten
-slices and the nor} -1140 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -880 320 0 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -880 120 0 1 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cp buffer: drives ten slices and
+the nor, loads the integrating node} -1140 25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 320 0 1 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -900 380 0 0 {name=l14 lab=VSS}
 T {as wide as the pmos: low trip
 point, the losing side stays quiet} -1230 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 120 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches M12} 940 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 320 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 320 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 380 0 0 {name=l15 lab=VSS}
 T {matches M13} 920 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
