@@ -1,0 +1,147 @@
+* reference settling after the msb dac step, for a low-impedance and a resistive board source
+.param rpin = 1 lpin = 3n
+
+* supplies and references
+vsupply vddsource 0 {vdd}
+rsupply vddsource vdd 1
+vrefp vrefpsource 0 {vref}
+rrefp vrefpsource vrefpwire {rpin}
+lrefp vrefpwire vrefp {lpin}
+vrefn vrefnsource 0 0
+rrefn vrefnsource vrefnwire {rpin}
+lrefn vrefnwire vrefn {lpin}
+xrefcap vrefp vrefn refcap
+
+* clock, enable and power-down
+* en is taken in at the 3 ns fall, the one whole sampling window runs from 6 to 9 ns,
+* and the conversion starts at the 9 ns fall, so the bench spends no time on a full period
+vclk clksource 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 6n 0 6.2n {vdd} 9n {vdd} 9.2n 0)
+rclk clksource clk 50
+ven ensource 0 {vdd}
+ren ensource en 50
+vpd pdsource 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+rpd pdsource pd 50
+
+* done0 is left low because slice 0 never converts here
+xhead clk en pd wait 0 samp sampb rst start clkc done vdd 0 head
+csamp samp 0 60f
+csampb sampb 0 60f
+cdone done 0 5f
+
+xcmp topp topn clkc cp cn idle vdd 0 cmp
+ccp cp 0 10f
+ccn cn 0 10f
+
+* slices 9 and 8
+xs9 cp cn idle start eno9 rst wait lp9 ln9 lpb9 lnb9 d9 vdd 0 slice
+xs8 cp cn idle eno9 eno8 rst wait lp8 ln8 lpb8 lnb8 d8 vdd 0 slice
+ceno8 eno8 0 2f
+cd9 d9 0 23f
+cd8 d8 0 23f
+cwait wait 0 20f
+
+* slices 7 to 0 never arm and stand in as the load on cp, cn, wait and rst
+xs7 cp cn idle 0 eno7 rst wait lp7 ln7 lpb7 lnb7 d7 vdd 0 slice
+xs6 cp cn idle 0 eno6 rst wait lp6 ln6 lpb6 lnb6 d6 vdd 0 slice
+xs5 cp cn idle 0 eno5 rst wait lp5 ln5 lpb5 lnb5 d5 vdd 0 slice
+xs4 cp cn idle 0 eno4 rst wait lp4 ln4 lpb4 lnb4 d4 vdd 0 slice
+xs3 cp cn idle 0 eno3 rst wait lp3 ln3 lpb3 lnb3 d3 vdd 0 slice
+xs2 cp cn idle 0 eno2 rst wait lp2 ln2 lpb2 lnb2 d2 vdd 0 slice
+xs1 cp cn idle 0 eno1 rst wait lp1 ln1 lpb1 lnb1 d1 vdd 0 slice
+xs0 cp cn idle 0 eno0 rst wait lp0 ln0 lpb0 lnb0 d0 vdd 0 slice
+
+* driver inputs carry 5 fF of wire each
+clp9 lp9 0 5f
+cln9 ln9 0 5f
+clpb9 lpb9 0 5f
+clnb9 lnb9 0 5f
+clp8 lp8 0 5f
+cln8 ln8 0 5f
+clpb8 lpb8 0 5f
+clnb8 lnb8 0 5f
+
+* drivers of bits 9 and 8
+xdp9p lpb9 bpp9 vrefp vrefn vdd 0 drv
+xdp9n ln9 bnp9 vrefp vrefn vdd 0 drv
+xdp8p lpb8 bpp8 vrefp vrefn vdd 0 drv
+xdp8n ln8 bnp8 vrefp vrefn vdd 0 drv
+xdn9p lnb9 bpn9 vrefp vrefn vdd 0 drv
+xdn9n lp9 bnn9 vrefp vrefn vdd 0 drv
+xdn8p lnb8 bpn8 vrefp vrefn vdd 0 drv
+xdn8n lp8 bnn8 vrefp vrefn vdd 0 drv
+
+* dac arrays, bits 7 to 1 held at their reset levels
+xdacp topp bpp9 bnp9 bpp8 bnp8 bpp7 bnp7 bpp6 bnp6 bpp5 bnp5 bpp4 bnp4 bpp3 bnp3 bpp2 bnp2 bpp1 vrefn cdac
+xdacn topn bpn9 bnn9 bpn8 bnn8 bpn7 bnn7 bpn6 bnn6 bpn5 bnn5 bpn4 bnn4 bpn3 bnn3 bpn2 bnn2 bpn1 vrefn cdac
+rbpp7 bpp7 vrefp 20
+rbpp6 bpp6 vrefp 20
+rbpp5 bpp5 vrefp 20
+rbpp4 bpp4 vrefp 20
+rbpp3 bpp3 vrefp 20
+rbpp2 bpp2 vrefp 20
+rbpp1 bpp1 vrefp 20
+rbnp7 bnp7 vrefn 20
+rbnp6 bnp6 vrefn 20
+rbnp5 bnp5 vrefn 20
+rbnp4 bnp4 vrefn 20
+rbnp3 bnp3 vrefn 20
+rbnp2 bnp2 vrefn 20
+rbpn7 bpn7 vrefp 20
+rbpn6 bpn6 vrefp 20
+rbpn5 bpn5 vrefp 20
+rbpn4 bpn4 vrefp 20
+rbpn3 bpn3 vrefp 20
+rbpn2 bpn2 vrefp 20
+rbpn1 bpn1 vrefp 20
+rbnn7 bnn7 vrefn 20
+rbnn6 bnn6 vrefn 20
+rbnn5 bnn5 vrefn 20
+rbnn4 bnn4 vrefn 20
+rbnn3 bnn3 vrefn 20
+rbnn2 bnn2 vrefn 20
+
+* held sample of +0.25 V, so that the msb decides 1 and the second decision 0
+.param vp = {vcm + 0.125} vn = {vcm - 0.125}
+.ic v(topp)={vp} v(topn)={vn}
+
+.control
+save v(clkc) v(cp) v(cn) v(vrefp) v(vrefn) v(vddsource)
+let errors = vector(2)
+let index = 0
+while index < 2
+  if index = 0
+    alterparam rpin = 1
+    alterparam lpin = 3n
+    set source = low_z
+  else
+    alterparam rpin = 20
+    alterparam lpin = 1n
+    set source = "20ohm"
+  end
+  reset
+  tran 10p 24n
+
+  * the drivers draw no static current, so the level before the msb step is the settled level
+  let half = 0.5*v(vddsource)[0]
+  let difference = v(vrefp) - v(vrefn)
+  let either = 0.5*(v(cp) + v(cn) + abs(v(cp) - v(cn)))
+  meas tran first when v(clkc)=half rise=1
+  meas tran second when v(clkc)=half rise=2
+  meas tran decided when either=half rise=2
+  meas tran settled find difference at=first
+  meas tran lowest min difference from=second to=decided
+  meas tran highest max difference from=second to=decided
+
+  * worst over the second decision, from clkc rising to cp or cn rising
+  let error = 1000*max(abs(lowest - settled), abs(highest - settled))
+  echo "$source source: vrefp - vrefn from $&lowest to $&highest V during the second decision, settled at $&settled V"
+  set figure = err_{$source}_mv
+  echo "$figure = $&error"
+  let errors[index] = error
+  let index = index + 1
+end
+let worst = vecmax(errors)
+echo "vref_err_mv = $&worst"
+.endc
+
+.end
