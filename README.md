@@ -120,7 +120,8 @@ way are noted in `doc/notes/`.
 | `delay` | deck `benches/delay.sp` | cmp, head, slices 9 and 8 (slices 7 to 0 as unarmed loads), the drivers of bits 9 and 8 and both arrays, with the held sample set on the floating top plates, run with both signs | logic_delay |
 | `offset` | deck `benches/offset.sp` | cmp, trip point from a coarse and a fine differential ramp | offset, offset_sigma |
 | `bootstart` | deck `benches/bootstart.sp` | one bootstrapped switch started from power-down, one array half and the comparator as load | sampler_start (project row) |
-BENCH_ROWS
+| `noise` | deck `benches/noise.sp` | cmp held mid-integration, input-referred density from `.noise` integrated over 1/(2 T_int), an estimate | comparator_noise (project row) |
+| `reference` | deck `benches/reference.sp` | the delay bench's cells with refcap, MSB and second decision, board sources of 1 ohm and 3 nH and of 20 ohm and 1 nH a pin | reference_settle (project row) |
 
 Pass one of the ramp converts each end level (+-0.94 V) four times at quarter-LSB offsets, and
 the line passes through the two mean codes. Pass two places its 32 levels at code edges of that
