@@ -1,4 +1,4 @@
-CELLS := bootsw cdac drv cmp slice head refcap
+CELLS := bootsw cdac drv cmp slice head refcap vddcap
 KIT := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc

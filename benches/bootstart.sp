@@ -5,6 +5,7 @@
 * power-down, so the boost capacitor holds only what the switch itself put on it
 vsupply supplysource 0 pwl(0 0 5n {vdd})
 rsupply supplysource vdd 1
+xvddcap vdd 0 vddcap
 
 * controls as the head drives them
 * PD falls 2 ns before the clock fall that takes it in, and SAMP rises at the next clock rise,

@@ -3,6 +3,7 @@
 * supplies and references
 vsupply vddsource 0 {vdd}
 rsupply vddsource vdd 1
+xvddcap vdd 0 vddcap
 vrefp vrefpsource 0 dc {vref} ac 1
 rrefp vrefpsource vrefpwire 20
 lrefp vrefpwire vrefp 1n

@@ -4,6 +4,7 @@
 * supply and clock
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+xvddcap vdd 0 vddcap
 vclock clockin 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 rclock clockin clkc 100
 

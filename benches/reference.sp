@@ -4,6 +4,7 @@
 * supplies and references
 vsupply vddsource 0 {vdd}
 rsupply vddsource vdd 1
+xvddcap vdd 0 vddcap
 vrefp vrefpsource 0 {vref}
 rrefp vrefpsource vrefpwire {rpin}
 lrefp vrefpwire vrefp {lpin}

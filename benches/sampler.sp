@@ -4,6 +4,7 @@
 * supply and controls, 20 ns tracking in every 100 ns
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+xvddcap vdd 0 vddcap
 vsamp sampsource 0 pulse(0 {vdd} 80n 200p 200p 19.8n 100n)
 vsampb sampbsource 0 pulse({vdd} 0 80n 200p 200p 19.8n 100n)
 vpd pdsource 0 pwl(0 0 1640n 0 1641n {vdd} 1840n {vdd} 1841n 0)

@@ -134,7 +134,9 @@ row says so and the item stands in ``signoff/pending``.
      - A low-impedance board reference (2 ohm and 2 nH a pin) rings on the 5 pF
        ``refcap`` at ff, 1.32 V, -40 C, and the top plates are 7.4 mV off at the second
        decision.
-     - REFCAP_FIX
+     - One 1.25 pF unit stays across the pins and five more sit behind a 46 ohm rppd, a
+       damping branch near the characteristic impedance of the low-impedance source
+       (``doc/notes/reference-ringing.rst``).
      - ``reference`` bench at both board sources and every corner (project row
        ``reference_settle``).
    * - R16
@@ -147,7 +149,8 @@ row says so and the item stands in ``signoff/pending``.
        array is still typed out by ``scripts/gen_cdac.py``.
      - Each redrawn cell was compared once with the netlist it replaced: ``slice`` and
        ``drv`` byte-identical (also netgen: circuits match uniquely), ``bootsw`` and
-       ``head`` by sorted device list (identical), CMP_COMPARE. The ``delay`` bench gave
+       ``head`` by sorted device list (identical), ``cmp`` identical to the tabled netlist apart from its path comment, ``refcap``
+       by netgen (circuits match uniquely) and by sorted device list. The ``delay`` bench gave
        140.507 ps at tt before and after.
    * - R17
      - serious
@@ -169,7 +172,9 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - A hand estimate put the comparator's input-referred noise at 0.55 to 0.7 mV rms,
        over the 0.4 mV budget.
-     - NOISE_FIX
+     - The input pair grows from 1.5/0.4 um to 6/0.4 um, and the tail switch from 2/0.13 um
+       to 0.5/0.4 um, which limits the current at the fast corner and lengthens the
+       integration. The output buffers double (``doc/notes/comparator-noise.rst``).
      - ``noise`` bench from ``.noise`` at every corner, an estimate (project row
        ``comparator_noise``).
    * - R20

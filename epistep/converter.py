@@ -88,8 +88,22 @@ def level_inputs(levels, timing, vcm):
             steps([(time, vcm - level / 2) for time, level in zip(times, levels)]))
 
 
-def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=(), analysis=None):
-    """A deck of the converter in its bench, powered up from zero."""
+# the supply ramp of benches/fixture.spice
+POWER_UP_NS = 5.0
+
+
+def input_source(name, signal, start):
+    """A signal source in series with one that cancels its value at time zero over the power-up.
+
+    An input held at 1 V while the supply is still at 0 V leaves ngspice no operating point, as an
+    unpowered board would not drive it either.
+    """
+    return [f"v{name} {name}_signal 0 {signal}",
+            f"v{name}up {name}_source {name}_signal pwl(0 {-start:.9f} {POWER_UP_NS}n 0)"]
+
+
+def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extra=(), analysis=None):
+    """A deck of the converter in its bench, powered up from zero; start holds the inputs' values at time zero."""
     vdd = environment.vdd
     lines = [
         "* epistep in its bench",
@@ -101,8 +115,8 @@ def deck(environment, timing, stop_ns, vinp, vinn, en=None, pd=None, extra=(), a
         f"{timing.high_ns - timing.edge_ns}n {timing.period_ns}n)",
         f"ven en_source 0 {en or f'pwl(0 0 5n {vdd})'}",
         f"vpd pd_source 0 {pd or '0'}",
-        f"vinp vinp_source 0 {vinp}",
-        f"vinn vinn_source 0 {vinn}",
+        *input_source("vinp", vinp, start[0]),
+        *input_source("vinn", vinn, start[1]),
         *extra,
         ".save " + " ".join(PROBES),
         ".control",
@@ -173,7 +187,8 @@ def convert(levels, timing, environment, name, workers=1, groups=1):
     def one(item):
         index, batch = item
         vinp, vinn = level_inputs(batch, timing, environment.vcm)
-        text = deck(environment, timing, timing.stop_ns(len(batch)), vinp, vinn)
+        start = (environment.vcm + batch[0] / 2, environment.vcm - batch[0] / 2)
+        text = deck(environment, timing, timing.stop_ns(len(batch)), vinp, vinn, start)
         table = run_ngspice(text, environment.folder / f"{name}{index}")
         return conversions(table, timing, environment, len(batch))
 

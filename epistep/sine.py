@@ -56,9 +56,11 @@ def main(argv=None):
             index, samples = item
             phase = PHASE_DEGREES + 360.0 * CYCLES / POINTS * samples[0]
             source = "sin({} {} {:.6e} 0 0 {:.6f})"
+            offset = peak * math.sin(math.radians(phase))
             text = deck(environment, timing, timing.stop_ns(len(samples)),
                         source.format(environment.vcm, peak, frequency, phase),
-                        source.format(environment.vcm, -peak, frequency, phase))
+                        source.format(environment.vcm, -peak, frequency, phase),
+                        (environment.vcm + offset, environment.vcm - offset))
             table = run_ngspice(text, environment.folder / f"sine{index}")
             found = conversions(table, timing, environment, len(samples))
             start, stop = current_window(timing, len(samples))

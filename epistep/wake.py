@@ -109,8 +109,8 @@ def main(argv=None):
         def one(item):
             index, (name, (release, en, pd)) = item
             stop, control = analysis(timing, release, vdd)
-            text = deck(environment, timing, stop, f"{environment.vcm + LEVEL / 2}", f"{environment.vcm - LEVEL / 2}",
-                        en=en, pd=pd, extra=[".ic v(xadc.topp)=0 v(xadc.topn)=0"], analysis=control)
+            high, low = environment.vcm + LEVEL / 2, environment.vcm - LEVEL / 2
+            text = deck(environment, timing, stop, f"{high}", f"{low}", (high, low), en=en, pd=pd, extra=[".ic v(xadc.topp)=0 v(xadc.topn)=0"], analysis=control)
             table = run_ngspice(text, environment.folder / f"wake{index}")
             found = conversions(table, timing, environment, None)
             rises = waves.crossings(table["time"], table["v(done)"], vdd / 2, rising=True) * 1e9

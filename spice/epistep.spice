@@ -66,8 +66,9 @@ xdn1p lnb1 n1p VREFP VREFN VDD VSS drv
 xdacp topp p9p p9n p8p p8n p7p p7n p6p p6n p5p p5n p4p p4n p3p p3n p2p p2n p1p VREFN cdac
 xdacn topn n9p n9n n8p n8n n7p n7n n6p n6n n5p n5n n4p n4n n3p n3n n2p n2n n1p VREFN cdac
 
-* reference decoupling
+* reference and supply decoupling
 xref VREFP VREFN refcap
+xvdd VDD VSS vddcap
 
 * wire loads: sampler
 cwtopp topp VSS 6f

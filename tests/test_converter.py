@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from epistep.capture import Conversion
-from epistep.converter import SimulationError, Timing, conversions, level_inputs, split
+from epistep.converter import SimulationError, Timing, conversions, input_source, level_inputs, split
 from epistep.ramp import decision_time
 from epistep.waves import MeasurementError
 
@@ -87,3 +87,14 @@ def test_conversion_count_must_match():
     assert len(conversions(table, timing, Run, None)) == 3
     with pytest.raises(SimulationError, match="3 conversions read, 4 expected"):
         conversions(table, timing, Run, 4)
+
+
+def test_inputs_start_at_zero_with_the_supply():
+    lines = input_source("vinp", "sin(0.5 0.4 4e6 0 0 30)", 0.7)
+    assert lines[0] == "vvinp vinp_signal 0 sin(0.5 0.4 4e6 0 0 30)"
+    times, values = pwl_points(lines[1].split(" ", 3)[3])
+    # the series source cancels the signal's 0.7 V at time zero and is gone once the supply is up
+    assert values[0] == pytest.approx(-0.7)
+    assert values[-1] == 0.0
+    assert times[-1] == pytest.approx(5.0)
+    assert lines[1].split()[1:3] == ["vinp_source", "vinp_signal"]
