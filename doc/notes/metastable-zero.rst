@@ -1,33 +1,33 @@
-Metastable comparator at a zero input
-=====================================
+Metastable decisions and the supply node
+========================================
 
 A check of three conversions at ss_cold (-0.94 V, +0.94 V and exactly 0 V) stopped in the
-third conversion with "timestep too small" at 337.5 ns. The first decision of the 0 V
-input had left CP and CN rising together for more than 2 ns.
+third conversion with "timestep too small" at 337.5 ns, while CP and CN rose together for
+more than 2 ns. Later, with every bench on ``method=trap reltol=1e-4``, the same stop came
+back wherever a decision was nearly balanced: in a clean-clone run of commit 6b37e99 both
+ss_cold runs of the ramp's pass one stopped (one at 290 ns, in the last decisions of a
+conversion near the low end), and so did sample 14 of the tt offset bench at 197 ns, near
+its trip point. ngspice named the supply node every time.
 
 Cause
 -----
 
-The simulation is noiseless and the comparator has no mismatch at a corner run, so an
-input of exactly 0 V balances the StrongARM latch. Its regeneration starts from almost
-nothing, and the solver lost the step while both outputs crossed the slices' thresholds
-together.
+The converter had no supply decoupling of its own. Its VDD node sat behind the bench's
+1 ohm with only device capacitance, so every current step of the comparator moved it. In a
+noiseless simulation a nearly balanced StrongARM regenerates from almost nothing, and the
+solver lost its step on the supply node while both sides drew current together. An
+earlier fix of this note repeated such runs with another integration method, which hid
+the failure from the sign-off and is gone.
 
 Fix
 ---
 
-No bench converts an exactly balanced input. The same check with 1.3 mV in place of 0 V
-converted at ss_cold, with codes 25, 998 and 512. In silicon the comparator's noise and offset break the balance.
-The window logic must still survive a slow decision, so the model's late-decision case
-covers it, and that case stays on the pending list until the model exists.
+A supply decoupling cell, ``vddcap`` (four 1.25 pF cap_cmim units, 5 pF), sits across VDD
+and VSS inside the converter, and every block bench that feeds its block through the 1 ohm
+supply carries it too. With it, offset sample 14 converged with 2 pF, 5 pF and 10 pF
+across the supply (1.863 mV each time), and the tt offset bench then converged in all 31
+runs (sigma 4.41 mV). Looser tolerances still stop with the cell in place
+(``integration-setting.rst``).
 
-The same failure came back in a clean-clone run at ss_cold, on one run of four ramp levels at
-code edges (levels 21 to 24 of pass two), where the last residues are small. That run,
-repeated with ``method=trap``, converted all four levels (codes 653, 684, 716 and 747), so the
-converter benches now repeat a run that loses its step under Gear once with trapezoidal
-integration. The log of the bench says when that happens.
-
-In the next clean-clone run the repeat converted that run, but the bench's notice of the
-repeat quoted ngspice's "timestep too small", which signoff reads as a voided run, so the
-ss_cold ramp rows were still not measured. The notice now describes the repeat in its own
-words.
+No bench converts an exactly balanced input. In silicon the comparator's noise and offset
+break the balance.
