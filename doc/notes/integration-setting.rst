@@ -45,8 +45,17 @@ device capacitance, so it is the stiffest node of every bench.
 Choice
 ------
 
-``method=trap reltol=1e-4`` converged in every trial above that used it, including three
-conversions at ss_cold and at ff_hot with an input at half an LSB (codes 667, 251 and 512
-at both corners; decision times 63.7 ns at ss_cold and 26.4 ns at ff_hot). It is about 20%
-faster than gear at the same tolerance. Its codes equal gear's, and its decision times are
-within 0.5% of gear's on the runs of the table.
+``method=trap reltol=1e-4`` converged in every trial of the table that used it, including
+three conversions at ss_cold and at ff_hot with an input at half an LSB (codes 667, 251 and
+512 at both corners; decision times 63.7 ns at ss_cold and 26.4 ns at ff_hot). It is about
+20% faster than gear at the same tolerance. Its codes equal gear's, and its decision times
+are within 0.5% of gear's on those runs (gear at ss_cold: 63.39, 62.94 and 62.60 ns; trap:
+63.66, 63.23 and 62.84 ns).
+
+It was not enough on its own. The first clean-clone run with it (commit 6b37e99) lost both
+ss_cold runs of the ramp's first pass, one in the operating point at time zero and one on a
+nearly balanced decision, and one tt offset sample near its trip point. Two changes of the
+bench and the circuit followed. The converter's inputs now rise from 0 V with the supply,
+since an input held at 0.97 V against an unpowered supply left ngspice no operating point.
+The converter carries its own supply decoupling (``metastable-zero.rst``). Runs at gear with
+reltol 1e-3, and at trap with reltol 3e-4, still stopped with the decoupling in place.

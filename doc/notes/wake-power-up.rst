@@ -21,3 +21,7 @@ release equals the settled code. The first comes 236 ns after the release at tt,
 ss_cold and 227 ns at ff_hot, in both release cases (waveforms of that run read again with
 the corrected measurement). The README says that DONE is defined from the first CLK edge
 after the supply is up.
+
+The wake bench has since moved on. It checks each flagged code against the codes that its
+input can give rather than against the last flagged code, and it ends each run at the read
+after the first DONE that follows the release.
