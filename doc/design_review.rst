@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. R1 to R12
 come from the first review of the architecture. R13 and R14 come from a second reading
 of the plan and the specification. R15 to R24 come from a review of the first cut (its
-netlists, benches, measurement code and documents), and R25 from the simulations that
-chose the integration setting. Each row gives the failing case, its severity, the
+netlists, benches, measurement code and documents), and R25 and R26 from the simulations
+that chose the integration setting. R26 adds a cell to the architecture and waits for the
+same review as the plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
 row says so and the item stands in ``signoff/pending``.
 
@@ -228,3 +229,14 @@ row says so and the item stands in ``signoff/pending``.
        2.6 um capacitors (``doc/notes/head-settling-delay.rst``).
      - Waveforms of the head in a tt run of two conversions. The decision time at tt
        stays at 36.9 ns.
+   * - R26
+     - serious
+     - Nearly balanced decisions stopped ngspice with "timestep too small" at the supply
+       node: both ss_cold runs of the ramp's first pass and a tt offset sample in the
+       clean-clone run of commit 6b37e99. The converter had no supply decoupling, so the
+       comparator's current moved VDD behind the bench's 1 ohm.
+     - A supply decoupling cell ``vddcap`` (5 pF of cap_cmim) across VDD and VSS in the
+       converter and in every block bench on the 1 ohm supply; the converter's inputs
+       rise from 0 V with the supply (``doc/notes/metastable-zero.rst``).
+     - Offset bench at tt, all 31 runs; every converter bench at every corner in the
+       clean-clone run of the README.

@@ -94,6 +94,7 @@ user and system time of the whole test.
 | `slice` | 10 | window generator, DAC latch and code buffer of one bit |
 | `head` | 1 | CLK, EN and PD input stage, comparator clock with its settling delay, DONE buffer |
 | `refcap` | 1 | reference decoupling with its on-chip damping |
+| `vddcap` | 1 | supply decoupling, 5 pF |
 
 The leaf cells are drawn xschem schematics in `xschem/`, with the reason for each size beside its
 device. Only the regular array is typed out, by `scripts/gen_cdac.py`, which is committed beside
