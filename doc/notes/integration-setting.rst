@@ -1,8 +1,8 @@
 Integration setting of the benches
 ==================================
 
-Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4``, at
-every corner, and a run that fails fails its bench. Looser settings were tried to cut the
+Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4 xmu=0.4``
+(trapezoidal integration damped toward backward Euler), at every corner, and a run that fails fails its bench. Looser settings were tried to cut the
 cost of the converter-level benches, which spend about 90% of their CPU time evaluating
 the PSP transistor models (the matrix factor and solve take the rest).
 
@@ -59,3 +59,29 @@ bench and the circuit followed. The converter's inputs now rise from 0 V with th
 since an input held at 0.97 V against an unpowered supply left ngspice no operating point.
 The converter carries its own supply decoupling (``metastable-zero.rst``). Runs at gear with
 reltol 1e-3, and at trap with reltol 3e-4, still stopped with the decoupling in place.
+
+A second clean-clone run (commit 678ba77, with both changes) still lost three runs of the
+ramp's second pass, at ff_hot (556.9 ns) and at ss_cold (584.5 ns and 791.4 ns). Each was
+a last decision with a residue of a few tens of microvolts, during which CP and CN rose
+together (``metastable-zero.rst``). The failures are deterministic: the failing ff_hot run,
+repeated alone with the same deck, stopped at the same instant with identical waveforms.
+
+The failing runs were repeated outside the sign-off, each stopped at 600 ns or at its
+failure, to compare settings on them:
+
+==================================  ====================  ====================  ====================
+Setting                             ff_hot, second run    ss_cold, second run   ss_cold, third run
+==================================  ====================  ====================  ====================
+trap, reltol 1e-4                   stopped at 556.9 ns   stopped at 791.4 ns   stopped at 584.5 ns
+trap, reltol 1e-4, xmu 0.4          passed                stopped at 484.0 ns   passed
+trap, reltol 1e-4, xmu 0.2          not run               stopped at 232.9 ns   not run
+gear, reltol 1e-4                   passed                stopped at 484.4 ns   passed
+gear, reltol 5e-5                   passed                not run               not run
+==================================  ====================  ====================  ====================
+
+``xmu=0.4`` damps the trapezoidal method's ringing on stiff nodes, which showed as a clock
+node alternating by 1 mV from step to step at the comparator's metastable point. It costs
+the same as plain trapezoidal integration and 20% less than gear. On the runs that passed
+with both it and gear at reltol 1e-4, the codes are equal and its decision times are 0.77%
+to 0.94% shorter (ff_hot: 26.89 against 27.11 ns; ss_cold: 61.04 against 61.62 ns).
+No setting tried passes the ss_cold run that stops at 484 ns, where the residue is 35 uV.
