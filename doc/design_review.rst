@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. R1 to R12
 come from the first review of the architecture. R13 and R14 come from a second reading
 of the plan and the specification. R15 to R24 come from a review of the first cut (its
-netlists, benches, measurement code and documents), and R25 and R26 from the simulations
+netlists, benches, measurement code and documents), and R25 to R27 from the simulations
 that chose the integration setting. R26 adds a cell to the architecture and waits for the
 same review as the plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
@@ -240,3 +240,11 @@ row says so and the item stands in ``signoff/pending``.
        rise from 0 V with the supply (``doc/notes/metastable-zero.rst``).
      - Offset bench at tt, all 31 runs; every converter bench at every corner in the
        clean-clone run of the README.
+   * - R27
+     - serious
+     - A nearly balanced decision at ss_cold: the comparator's latch nodes settle at 0.54 V
+       and its output inverters trip at 0.549 V, so CP and CN both rise partly before one
+       wins, and ngspice loses its step there under every setting tried.
+     - Not fixed yet. The output stage must keep the losing side low (a trip point well
+       below the balanced level, or each output gated by the other side).
+     - ``signoff/pending`` lists the rows that the affected ramp runs leave unmeasured.

@@ -29,5 +29,16 @@ across the supply (1.863 mV each time), and the tt offset bench then converged i
 runs (sigma 4.41 mV). Looser tolerances still stop with the cell in place
 (``integration-setting.rst``).
 
+The decoupling did not end it. In the second clean-clone run (commit 678ba77) three runs of
+the ramp's second pass, which places its levels at code edges, still stopped on last
+decisions with residues of tens of microvolts. In each, CP and CN rose together to about
+0.05 V before one of them won. A comparator alone at ss_cold with both inputs at 0.5 V
+shows why: its latch nodes settle at 0.54 V while the clock is high, and the output
+inverters (2 um PMOS over 2 um NMOS) trip at 0.549 V, so a balanced decision leaves both
+outputs partly high. In silicon that state passes a partial CP and CN into the open slice
+at once. The output stage must keep the losing side low, for example with a trip point well
+below the balanced level or with gating by the other side, and that redesign is open in
+``signoff/pending``.
+
 No bench converts an exactly balanced input. In silicon the comparator's noise and offset
 break the balance.
