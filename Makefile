@@ -47,7 +47,7 @@ clean:
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_hot
-CROSSING_BENCHES := delay offset noise reference sampler bootstart wake
+CROSSING_BENCHES := delay offset noise reference balance sampler bootstart wake
 crossings: netlist
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \

@@ -91,6 +91,13 @@ def level_inputs(levels, timing, vcm):
 # the supply ramp of benches/fixture.spice
 POWER_UP_NS = 5.0
 
+# a longer step at the onset of a slow last decision left ngspice no solution at any shorter one
+MAX_STEP_NS = 0.1
+
+
+def transient(stop_ns):
+    return f"tran 0.1n {stop_ns:.3f}n 0 {MAX_STEP_NS}n"
+
 
 def input_source(name, signal, start):
     """A signal source in series with one that cancels its value at time zero over the power-up.
@@ -121,7 +128,7 @@ def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extr
         ".save " + " ".join(PROBES),
         ".control",
         "rusage time",
-        *(analysis or [f"tran 0.1n {stop_ns:.3f}n 0 0.5n"]),
+        *(analysis or [transient(stop_ns)]),
         "rusage time",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -5,7 +5,7 @@ import math
 import sys
 
 from epistep import waves
-from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice
+from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, transient
 
 WAKE_FALL = 3
 LIMIT_NS = 1000.0
@@ -49,7 +49,7 @@ def analysis(timing, release, vdd):
     lead, period = timing.lead_ns, timing.period_ns
     return stop, [
         f"stop when time > {release:.3f}n",
-        f"tran 0.1n {stop:.3f}n 0 0.5n",
+        transient(stop),
         "delete all",
         f"stop when v(done) > {vdd / 2:.4f}",
         "resume",
