@@ -23,13 +23,13 @@ well on top so no junction opens} -330 0 0 0 0.18 0.18 {}
 C {lab_wire.sym} 0 60 0 0 {name=l4 lab=top}
 N 0 230 0 330 {}
 C {lab_wire.sym} 0 300 0 0 {name=l5 lab=bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=M3 l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 330 0 370 {}
 N 0 400 0 430 {}
 N 0 430 0 450 {}
 C {lab_pin.sym} 0 450 0 1 {name=l6 lab=VSS}
-T {anchor: 8u holds the
-bottom plate within 20 mV
+T {anchor: 24u holds the
+bottom plate within 7 mV
 of vss while the gate
 charges} -40 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 400 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -41,15 +41,17 @@ C {lab_pin.sym} 200 450 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 160 400 0 0 {name=l8 lab=PD}
 T {power-down:
 bottom to vss} 160 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 800 2 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 800 2 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 200 330 340 330 {}
 N 340 330 340 770 {}
 N 380 800 500 800 {}
 N 340 800 200 800 {}
 C {lab_pin.sym} 200 800 0 0 {name=l9 lab=VSS}
-T {vin to bottom plate: narrow, so the
-gate rises slower than vout follows
-a full-scale step} -20 840 0 0 0.18 0.18 {}
+T {vin to bottom plate: 1u holds the plate
+at vin when the falling anchor kicks it
+through M3, still narrow enough that the
+gate rises slower than vout follows a
+full-scale step} -20 840 0 0 0.18 0.18 {}
 N -600 920 470 920 {}
 N 340 830 340 920 {}
 C {ipin.sym} -600 920 0 0 {name=p1 lab=VIN}
@@ -72,7 +74,7 @@ C {lab_pin.sym} 760 -110 0 1 {name=l12 lab=VDD}
 N 760 -60 880 -60 {}
 C {lab_pin.sym} 880 -60 0 1 {name=l13 lab=top}
 C {lab_pin.sym} 720 -60 0 0 {name=l14 lab=SAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -60 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -60 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1080 -30 1080 0 {}
 N 1080 0 760 0 {}
 N 1080 -90 1080 -110 {}
@@ -84,7 +86,9 @@ T {turns M5 off at the end of sampling:
 twice M7 so it wins, no wider, as
 its overlap lifts control above vdd} 620 -220 0 0 0.18 0.18 {}
 T {keeps M5 off in power-down
-even with samp high} 1000 -200 0 0 0.18 0.18 {}
+even with samp high, 1u so
+the samp edge through M10
+lifts control less} 1000 -200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 760 100 760 190 {}
 N 720 220 500 220 {}
@@ -95,7 +99,7 @@ T {holds control at the
 bottom plate while
 tracking, for vin
 near vdd} 780 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 220 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 220 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 760 150 1080 150 {}
 N 1080 150 1080 190 {}
 C {lab_pin.sym} 1040 220 0 0 {name=l19 lab=SAMP}
@@ -108,7 +112,11 @@ C {lab_pin.sym} 1040 360 0 0 {name=l22 lab=pdb}
 N 1080 360 1200 360 {}
 C {lab_pin.sym} 1200 360 0 1 {name=l23 lab=VSS}
 T {start: pulls control to
-the anchored bottom plate} 1110 140 0 0 0.18 0.18 {}
+the anchored bottom plate,
+minimum, so M5 turns on
+gently and its charging
+current barely moves
+the bottom plate} 1110 140 0 0 0.18 0.18 {}
 T {blocks the start
 in power-down} 1110 400 0 0 0.18 0.18 {}
 N 1080 390 1080 440 {}
@@ -121,7 +129,7 @@ N 880 560 1000 560 {}
 C {lab_pin.sym} 1000 560 0 1 {name=l25 lab=VSS}
 T {discharge cascode: wide, so its
 vds stays below 1.65 V at ss_cold} 920 470 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 680 0 1 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 680 0 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 880 590 880 650 {}
 C {lab_wire.sym} 880 620 0 0 {name=l26 lab=discharge}
 N 880 680 880 710 {}
@@ -137,7 +145,7 @@ C {lab_pin.sym} 580 680 0 0 {name=l29 lab=PD}
 T {discharge in
 power-down} 540 750 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 620 0 1 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 740 0 1 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 740 0 1 {name=M19 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 620 1220 590 {}
 N 1220 740 1220 770 {}
 N 1220 590 1220 570 {}
@@ -164,7 +172,7 @@ C {lab_wire.sym} -200 400 0 0 {name=l36 lab=anchor}
 C {lab_pin.sym} -340 460 0 0 {name=l37 lab=discharge}
 N -300 460 -180 460 {}
 C {lab_pin.sym} -180 460 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 580 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 580 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -300 490 -300 550 {}
 C {lab_wire.sym} -300 520 0 0 {name=l39 lab=sense}
 N -300 580 -300 610 {}
@@ -179,15 +187,22 @@ gate is up: discharge is the
 gate clipped below vdd,
 l=0.5u for low vth} -580 430 0 0 0.18 0.18 {}
 T {anchor release only
-while sampling} -560 610 0 0 0.18 0.18 {}
+while sampling: minimum,
+so the anchor falls slowly
+and M6 keeps the bottom
+plate at vin} -560 610 0 0 0.18 0.18 {}
 T {discharge: gate to vss
-at the end of sampling} 920 750 0 0 0.18 0.18 {}
+at the end of sampling,
+1u as its turn-off at the
+samp rise pulls the gate
+below vss} 920 750 0 0 0.18 0.18 {}
 T {hold inverter:
 drives M13 only} 1300 560 0 0 0.18 0.18 {}
-T {hold inverter: minimum, a slow
-fall keeps discharge and the gate
-from kicking below vss} 1300 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 80 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold inverter: minimum width
+and l=0.4u, a slow fall keeps
+discharge and the gate from
+kicking below vss} 1300 770 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 80 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 80 1580 50 {}
 N 1580 200 1580 230 {}
@@ -203,8 +218,10 @@ N 1520 140 1480 140 {}
 C {lab_pin.sym} 1480 140 0 0 {name=l44 lab=PD}
 N 1580 140 1640 140 {}
 C {lab_pin.sym} 1640 140 0 1 {name=l45 lab=pdb}
-T {power-down inverter:
-static, light load} 1300 0 0 0 0.18 0.18 {}
+T {power-down inverter: 2u
+holds pdb at vdd when the
+samp fall lifts control
+and link under M11 and M9} 1300 0 0 0 0.18 0.18 {}
 T {power-down inverter:
 minimum size} 1300 250 0 0 0.18 0.18 {}
 T {SAMPB is not used. Every phase is made from SAMP,
