@@ -157,10 +157,11 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - A converter run that lost its step under Gear was repeated with trapezoidal
        integration, worded so that signoff did not see the failed run.
-     - One setting, ``method=trap reltol=1e-4``, for every run at every corner. A run that
-       fails fails its bench.
-     - Comparison with Gear at reltol 1e-4 on converging runs in
-       ``doc/notes/integration-setting.rst`` (codes equal, decision times within 0.5%).
+     - One setting, ``method=trap reltol=1e-4 xmu=0.4``, for every run at every corner,
+       with the step of converter-level runs limited to 0.1 ns (R27). A run that fails
+       fails its bench.
+     - Comparison with Gear at reltol 1e-4 on runs that converge with both, in
+       ``doc/notes/integration-setting.rst`` (codes equal, decision times within 1%).
    * - R18
      - serious
      - A 0.6 ns DONE glitch after CLK falls, on a conversion whose DONE never rises, gave
@@ -198,10 +199,11 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - The sampler's VGS and VGD reached 1.40 V at ff_hot clock edges, and the head's
        delay capacitors were under the MIM minimum area.
-     - The sampler's anchor widened and three devices narrowed (``doc/notes/sampler-stress.rst``).
+     - The sampler's anchor widened and the devices whose overlap kicks the bootstrap nodes
+       past a rail resized (``doc/notes/sampler-stress.rst``).
        The head's delay capacitors are 2.6 um x 2.6 um.
-     - ``make sampler`` at ff_hot: 1.353 V, still over the 1.32 V budget, in
-       ``signoff/pending``. The MIM area waits for drc once the head is drawn in Magic.
+     - ``make sampler`` at ff_hot: 1.334 V after a third resizing, still over the 1.32 V
+       budget, in ``signoff/pending``. The MIM area waits for drc once the head is drawn in Magic.
    * - R23
      - minor
      - The delay bench timed one sign per slice, and the wake bench checked codes against
@@ -244,7 +246,11 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - A nearly balanced decision at ss_cold: the comparator's latch nodes settle at 0.54 V
        and its output inverters trip at 0.549 V, so CP and CN both rise partly before one
-       wins, and ngspice loses its step there under every setting tried.
-     - Not fixed yet. The output stage must keep the losing side low (a trip point well
-       below the balanced level, or each output gated by the other side).
-     - ``signoff/pending`` lists the rows that the affected ramp runs leave unmeasured.
+       wins, and ngspice lost its step at that instant in the ramp at ss_cold and ff_hot.
+     - The common rise was measured and left as it is: at most 208 mV (ss_cold) against a
+       453 mV threshold of the slice pulldown that each output reaches. The stops came from
+       an integrator step grown to 0.13 to 0.26 ns while the latch waited, so every
+       converter-level run limits its step to 0.1 ns (``doc/notes/metastable-zero.rst``,
+       ``doc/notes/integration-setting.rst``).
+     - ``balance`` bench at every corner (row comparator_balance, margin at least 150 mV);
+       ``ramp`` at ss_cold and ff_hot.

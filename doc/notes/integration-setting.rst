@@ -2,7 +2,8 @@ Integration setting of the benches
 ==================================
 
 Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4 xmu=0.4``
-(trapezoidal integration damped toward backward Euler), at every corner, and a run that fails fails its bench. Looser settings were tried to cut the
+(trapezoidal integration damped toward backward Euler), at every corner, and a run that fails
+fails its bench. The converter-level runs also limit the time step to 0.1 ns. Looser settings were tried to cut the
 cost of the converter-level benches, which spend about 90% of their CPU time evaluating
 the PSP transistor models (the matrix factor and solve take the rest).
 
@@ -85,3 +86,44 @@ the same as plain trapezoidal integration and 20% less than gear. On the runs th
 with both it and gear at reltol 1e-4, the codes are equal and its decision times are 0.77%
 to 0.94% shorter (ff_hot: 26.89 against 27.11 ns; ss_cold: 61.04 against 61.62 ns).
 No setting tried passes the ss_cold run that stops at 484 ns, where the residue is 35 uV.
+
+Step limit
+----------
+
+A third clean-clone run (commit 64658c2, with ``xmu=0.4``) lost both ss_cold runs of the
+ramp's first pass, at 289.4 ns and 482.8 ns. Each run was repeated alone outside the
+sign-off with the same deck and stopped at the same instant. Both stops have the same shape.
+A last decision is slow, the integrator has grown its step to 0.13 to 0.26 ns while the
+latch sits near its balanced level, and the step that follows the first rise of CP or CN
+(to about 0.03 V) fails. ngspice then cuts the step by eight, thirteen times, without a
+solution, and names the supply node. A shorter step at that instant never helps, but a step
+that was never allowed to grow does.
+
+The two runs were repeated with each setting below (ngspice ran several at once, so the times
+only compare within a column).
+
+===============================================  =====================  =====================
+Setting                                          ss_cold, low end       ss_cold, high end
+===============================================  =====================  =====================
+trap, reltol 1e-4, xmu 0.4, step up to 0.5 ns    stopped at 289.4 ns    stopped at 482.8 ns
+same, itl4 100                                   stopped at 289.4 ns    not run
+same, gmin 1e-10                                 stopped at 289.4 ns    not run
+same, rshunt 1e12                                stopped at 189.5 ns    not run
+same, chgtol 1e-12                               stopped at 133.0 ns    not run
+same, vntol 1e-5                                 stopped at 189.6 ns    not run
+same, vntol 1e-5, abstol 1e-10                   passed, 305 s          stopped at 482.8 ns
+same, xmu 0.2 or 0.1                             stopped at 188 ns      not run
+same, trtol 1                                    passed, 533 s          not run
+gear, reltol 1e-4                                passed, 346 s          stopped at 482.8 ns
+gear, reltol 2e-4                                passed, 340 s          not run
+trap, reltol 1e-4, xmu 0.4, step up to 0.2 ns    not run                passed, 311 s
+trap, reltol 1e-4, xmu 0.4, step up to 0.1 ns    passed, 334 s          passed, 336 s
+trap, reltol 1e-4, step up to 0.1 ns             not run                passed, 321 s
+trap, reltol 1e-4, xmu 0.4, step up to 0.05 ns   passed, 363 s          not run
+===============================================  =====================  =====================
+
+The 0.1 ns limit is kept. On the low-end run, which gear also converts, the codes are equal
+(22, 23, 23, 23) and the decision times are 0.66% to 0.67% shorter than gear's (60.50
+against 60.91 ns for the first conversion). The limit is set in one place for every
+converter-level run, and the block benches keep their own steps, which are already at or
+below 0.1 ns except in the offset bench's 0.2 ns ramp.

@@ -31,14 +31,26 @@ runs (sigma 4.41 mV). Looser tolerances still stop with the cell in place
 
 The decoupling did not end it. In the second clean-clone run (commit 678ba77) three runs of
 the ramp's second pass, which places its levels at code edges, still stopped on last
-decisions with residues of tens of microvolts. In each, CP and CN rose together to about
-0.05 V before one of them won. A comparator alone at ss_cold with both inputs at 0.5 V
-shows why: its latch nodes settle at 0.54 V while the clock is high, and the output
-inverters (2 um PMOS over 2 um NMOS) trip at 0.549 V, so a balanced decision leaves both
-outputs partly high. In silicon that state passes a partial CP and CN into the open slice
-at once. The output stage must keep the losing side low, for example with a trip point well
-below the balanced level or with gating by the other side, and that redesign is open in
-``signoff/pending``.
+decisions with residues of tens of microvolts, and in the third (commit 64658c2) both ss_cold
+runs of the first pass stopped. In each, CP and CN rose together by a few tens of millivolts
+before one of them won, which pointed first at the comparator's output inverters (2 um PMOS
+over 2 um NMOS). They trip at 0.549 V at ss_cold, while the latch nodes of a balanced
+comparator settle at 0.54 V.
 
-No bench converts an exactly balanced input. In silicon the comparator's noise and offset
-break the balance.
+The balance bench measures how far the two outputs rise together, from a residue of 1 mV down
+to exactly 0 V (where the simulator's rounding still picks a side). The common level stays
+at 208 mV at ss_cold, 66 mV at tt and 46 mV at ff_hot, against 453 mV, 347 mV and 246 mV of
+threshold in the slice pulldown that each output reaches through its window gate. No
+pulldown starts to conduct, so the outputs are left as they are, and the bench's margin
+(at least 150 mV) is a row of the project's configuration. Output inverters skewed toward
+their NMOS (2 um over 8 um) would cut the common level to about 11 mV at ss_cold (with 20 fF loads and
+residues down to 100 nV), but they slowed a 1 mV decision, from the clock edge to an output
+difference of 0.54 V, from 1.76 ns to 2.77 ns. Cross-coupled NOR gates in their place
+raised the common level, because their series PMOS had to be wider.
+
+The stops themselves came from the integrator. Each followed a step of 0.13 to 0.26 ns,
+grown while the latch waited, at the instant the winning output began to rise. With the step
+limited to 0.1 ns both failing runs convert (``integration-setting.rst``).
+
+No bench converts an exactly balanced input on the whole converter. In silicon the
+comparator's noise and offset break the balance.

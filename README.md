@@ -123,6 +123,7 @@ way are noted in `doc/notes/`.
 | `bootstart` | deck `benches/bootstart.sp` | one bootstrapped switch started from power-down, one array half and the comparator as load | sampler_start (project row) |
 | `noise` | deck `benches/noise.sp` | cmp held mid-integration, input-referred density from `.noise` integrated over 1/(2 T_int), an estimate | comparator_noise (project row) |
 | `reference` | deck `benches/reference.sp` | the delay bench's cells with refcap, MSB and second decision, board sources of 1 ohm and 3 nH and of 20 ohm and 1 nH a pin | reference_settle (project row) |
+| `balance` | deck `benches/balance.sp` | cmp alone on residues from 1 mV down to 0 V, the level that CP and CN reach together against the threshold of the slice pulldown behind them | comparator_balance (project row) |
 
 Pass one of the ramp converts each end level (+-0.94 V) four times at quarter-LSB offsets, and
 the line passes through the two mean codes. Pass two places its 32 levels at code edges of that
