@@ -51,8 +51,8 @@ row says so and the item stands in ``signoff/pending``.
        delay shrinks while the bench's recovery does not.
      - ``refcap`` near 5 pF for near-critical damping. The head's settling delay is
        set at the fastest corner.
-     - decisions and ramp_inl rows at ff_hot and ss_cold. The crossing run at ff,
-       1.08 V, 85 C is not run yet and is pending.
+     - decisions and ramp_inl rows at ff_hot and ss_cold; the ``reference`` bench at every
+       corner and at the crossings (``doc/crossings.rst``).
    * - R5
      - serious
      - A DAC latch of cross-coupled inverters flips when its reset is released before
@@ -220,8 +220,9 @@ row says so and the item stands in ``signoff/pending``.
        first flagged code, the offset ramp halved, the sampler fault on a 3-second bench,
        trapezoidal integration. Looser tolerances were tried and stop with "timestep too
        small" (``doc/notes/integration-setting.rst``).
-     - CPU time printed by ``.ci/run`` and recorded in the README. It stays over the
-       150-minute aim and is listed in ``signoff/pending``.
+     - CPU time printed by ``.ci/run`` and recorded in the README: 278 CPU-minutes on
+       commit 678ba77 and 303 on commit 58f789d, after the 0.1 ns step limit (R27). It
+       stays over the 150-minute budget and is listed in ``signoff/pending``.
    * - R25
      - serious
      - The head's settling-delay nodes swung to 1.78 V and -0.60 V on every bit, because

@@ -18,30 +18,35 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-The figures below come from `signoff run signoff/epistep.toml` in a clean clone of commit
-d3babb6, run as CI runs it, on schematic netlists with estimated wire loads. In that run one
-ss_cold ramp run (levels 21 to 24 of pass two) stopped with "timestep too small", so the ss_cold
-ramp figures were made from the same run's other waveforms together with that run repeated
-with trapezoidal integration. That repetition is what the ramp bench now does by itself. The
-model rows wait for the Python model.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 58f789d (empty HOME,
+`../shared` beside it), which ended SIGNOFF OPEN with both planted faults caught. Every figure
+is from schematic netlists with estimated wire loads, under the one integration setting
+(`method=trap reltol=1e-4 xmu=0.4`, converter-level steps at most 0.1 ns).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| logic_delay, CP or CN to driver input | at most 400 ps | 140.5 | 287.7 | 83.4 | met on schematics; extraction pending |
-| decisions, CLK fall to DONE | at most 80 ns | 37.2 | 60.1 | 28.1 | met |
-| ramp_inl, two-pass 32-point ramp | at most 1 LSB | 0.5 | 0.5 | 0.5 | met (0.5 is the reading of an error below 1 LSB) |
-| wake, first valid code after release | at most 1000 ns | 236.0 | 258.2 | 226.8 | met |
-| current, supply and VREFP at 10 MS/s | at most 150 uA | 77.8 | | | met |
-| sine_tt, SNDR at -1 dBFS, 4.69 MHz | at least 55 dB | 61.9 | | | met |
-| sndr_model | at least 55 dB | | | | pending, model not built |
-| model_agree | at most 1 LSB | | | | pending, model not built |
-| offset, no mismatch (reported) | none | -0.025 | -0.025 | 0.025 | resolution of the search is 0.025 mV |
-| offset_sigma, 30 samples (reported) | none | | | | not measured: one tt sample stopped with "timestep too small" |
-| ramp_20msps (stretch) | at most 1 LSB | 0.5 | | | met |
+| logic_delay, CP or CN to driver input (ps) | at most 400 | 128.3 | 222.1 | 81.2 | met on schematics; extraction pending |
+| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 37.6 | 61.3 | 27.0 | met |
+| ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | met (0.5 is the reading of an error below 1 LSB) |
+| wake, first valid code after release (ns) | at most 1000 | 236.4 | 259.7 | 225.9 | met |
+| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 77.87 | | | met (VREFN sinks 12.63) |
+| sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 62.87 | | | met |
+| sndr_model (dB) | at least 55 | | | | pending, model not built |
+| model_agree (LSB) | at most 1 | | | | pending, model not built |
+| offset, no mismatch (mV, reported) | none | -0.037 | -0.037 | 0.063 | reported |
+| offset_sigma, 30 samples (mV, reported) | none | 4.40 | 4.43 | 4.25 | reported |
+| ramp_20msps (LSB, stretch) | at most 1 | 0.5 | | | met |
+| sampler_start (mV, project row) | at most 0.98 | 0.00046 | 0.000067 | 0.0061 | met |
+| comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.267 | 0.159 | 0.353 | met |
+| reference_settle (mV, project row) | at most 0.5 | 0.218 | 0.156 | 0.329 | met |
+| comparator_balance, margin (mV, project row) | at least 150 | 280.7 | 245.7 | 199.7 | met |
 
-Everything not built or not met yet is listed, with its reason, in `signoff/pending`.
+The same benches at the crossings of the ranges that CI does not run are in
+`doc/crossings.rst`. Everything not built or not met yet is listed, with its reason, in
+`signoff/pending`.
 
-`make sim` at tt (commit d3babb6) gave the transfer of pass two and one conversion below.
+The plots below are drawn from that run's tt ramp: the transfer of pass two, and the first
+conversion of its first pass-two run.
 
 ![transfer at tt](doc/plots/transfer_tt.png)
 ![one conversion at tt](doc/plots/conversion_tt.png)
@@ -153,30 +158,28 @@ plate on VSS, a patch of `xschem/bootsw.sch`) must fail sampler_start.
 
 ## Simulation time
 
-A converter-level conversion is the costly unit. Each figure below is one single-threaded
-ngspice run alone on the machine, converting three levels after the 110 ns of power-up and
-enable, with the configuration's tolerances (Gear, reltol 1e-4).
+The run above took 2,578 s of wall time and 18,160 s of user time (303 CPU-minutes) on an
+8-core machine, as `.ci/run` printed it. `make crossings` ran beside it for part of the
+time. The converter-level conversion is the costly unit, and the benches below split their
+records over single-threaded ngspice runs, each in its own folder. The table sums the time
+that ngspice reported, or that each run took, over the runs of each bench. The benches shared
+the machine, so the sum is larger than the user time, but the shares hold.
 
-| Corner | Run of three conversions | Per conversion, about |
-|---|---|---|
-| tt | 230 s | 75 s |
-| ss_cold | 303 s | 100 s |
-| ff_hot | 229 s | 75 s |
+| Bench | Runs | tt (s) | ss_cold (s) | ff_hot (s) | Share |
+|---|---|---|---|---|---|
+| ramp | 2 of 4 and 4 of 8 conversions a corner | 7,785 | 7,878 | 7,492 | 58% |
+| sine | 4 of 8 conversions | 6,732 | | | 17% |
+| ramp20 | 2 of 4 and 4 of 8 conversions | 5,897 | | | 15% |
+| wake | 2 cases a corner, each to its first valid code | 532 | 536 | 613 | 4% |
+| delay | 2 signs a corner | 255 | 265 | 325 | 2% |
+| offset | nominal and 30 mismatch samples a corner | 329 | 316 | 317 | 2% |
+| reference | 2 board sources a corner | 187 | 201 | 190 | 1% |
+| balance, noise, bootstart | one run a corner each | 20 | 21 | 20 | under 1% |
 
-The tt and ff_hot figures come from the first integration of the leaf cells and the ss_cold
-figure from a later one. Looser tolerances (reltol 3e-4, with or without trtol 20) stopped
-with "timestep too small" at ss_cold and ff_hot, and the KLU solver gave no gain.
-
-The converter-level benches therefore split their records over several single-threaded runs,
-each in its own folder: the ramp runs pass one as two runs of four conversions and pass two
-as eight runs of four, four at a time, the sine runs as four runs of eight, and the wake as one
-run for each release case. A run that loses its step under Gear integration (a nearly
-balanced comparator decision can do that) is repeated once with trapezoidal integration, and
-the bench's log says so.
-
-In the clean-clone run above, with all benches sharing 8 cores and a `make sim` beside them,
-the spec check took 3,112 s (52 minutes). A run of four conversions took 11 to 20 minutes under
-that load. The benches that start last set the wall time, so the longest benches come first in
-the configuration. A second clean-clone run of the whole of `.ci/run`, with nothing beside it, took 48 minutes. CI is therefore well over its aim of 30 minutes. The 120-minute limit
-still holds, but the conversion count or the device count must come down before the model
-and the layout add their runs.
+CI stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375
+CPU-minutes. Runs of eight conversions, one power-up per run, a wake that stops at its first
+valid code, the halved offset ramp and the sampler fault on its own 3-second bench brought
+it to 278 (commit 678ba77). The 0.1 ns step limit, which made every ss_cold ramp run
+converge, and the balance bench took it back to 303. On 2 cores CI would take about 2.5
+hours. About 90% of it goes to the 192 conversions of the ramp, ramp20 and sine benches,
+which the rows need as they stand.
