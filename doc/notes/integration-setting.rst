@@ -3,7 +3,8 @@ Integration setting of the benches
 
 Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4 xmu=0.4``
 (trapezoidal integration damped toward backward Euler), at every corner, and a run that fails
-fails its bench. The converter-level runs also limit the time step to 0.1 ns. Looser settings were tried to cut the
+fails its bench. The converter-level runs also limit the time step to 0.1 ns. The sections
+below follow the order in which the setting was found. Looser settings were tried to cut the
 cost of the converter-level benches, which spend about 90% of their CPU time evaluating
 the PSP transistor models (the matrix factor and solve take the rest).
 
@@ -127,3 +128,31 @@ The 0.1 ns limit is kept. On the low-end run, which gear also converts, the code
 against 60.91 ns for the first conversion). The limit is set in one place for every
 converter-level run, and the block benches keep their own steps, which are already at or
 below 0.1 ns except in the offset bench's 0.2 ns ramp.
+
+Tolerance under the step limit
+------------------------------
+
+With the step limited, looser tolerances no longer stopped. Each run below converts four
+levels in one single-threaded ngspice run with the step limited to 0.1 ns. The tt run
+converts -0.5031 V, +0.3 V, half an LSB and +0.94 V, and the two ss_cold runs are those of
+the step-limit table. Several runs shared the machine, so times compare only within a
+column.
+
+==========  ===============================  ===============================  ===========================
+reltol      tt: time, decision (ns)          ss_cold low end: time, decision  ss_cold high end: time
+==========  ===============================  ===============================  ===========================
+1e-4        257 s, 37.20 to 37.44            334 s, 60.08 to 60.50            305 s
+3e-4        194 s, 37.02 to 37.29            199 s, 60.25 to 60.62            216 s
+5e-4        166 s, 36.92 to 37.17            174 s, 60.21 to 60.65            197 s
+==========  ===============================  ===============================  ===========================
+
+The codes are equal in every run (249, 668, 512 and 1001 at tt; 22, 23, 23 and 23 at the low
+end; 1001 four times at the high end). Against gear at reltol 1e-4 on the low-end run (60.47
+to 60.91 ns), the decision times at reltol 5e-4 are 0.36% to 0.43% shorter. reltol 5e-4 cuts
+the time of a conversion by about a third, but a clean-clone run with it (commit fc87891)
+lost the ramp's last ff_hot run of pass two and five offset mismatch samples (tt 19, 20 and
+23, ff_hot 20) with "timestep too small", so reltol 1e-4 stays.
+
+The sampler's largest VGS and VGD at ff_hot, peaks of a few tens of ps, depend on the
+tolerance: 1.3315 V and 1.3355 V at reltol 2e-5, 1.3314 V and 1.3340 V at 1e-4, and 1.3403 V
+and 1.3391 V at 5e-4. The looser setting reads up to 9 mV high. Its on-resistance, settling and droop move by less than 1%.
