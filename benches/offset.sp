@@ -32,7 +32,9 @@ set high = 0.064
 while $pass <= 2
   let stop = 4n + $count*8n + 1n
   set stopvalue = "$&stop"
-  tran 0.2n $stopvalue
+  * the step is held to 0.1 ns, as in the converter runs: a step grown during a balanced
+  * decision left ngspice no solution at the output's first rise
+  tran 0.2n $stopvalue 0 0.1n
   linearize v(cp) v(cn) v(vdd)
 
   * decision of each comparison, read just before the clock falls. a comparison left
