@@ -151,8 +151,91 @@ end; 1001 four times at the high end). Against gear at reltol 1e-4 on the low-en
 to 60.91 ns), the decision times at reltol 5e-4 are 0.36% to 0.43% shorter. reltol 5e-4 cuts
 the time of a conversion by about a third, but a clean-clone run with it (commit fc87891)
 lost the ramp's last ff_hot run of pass two and five offset mismatch samples (tt 19, 20 and
-23, ff_hot 20) with "timestep too small", so reltol 1e-4 stays.
+23, ff_hot 20) with "timestep too small". The offset bench then stepped up to 0.2 ns, since
+its step was not limited.
 
 The sampler's largest VGS and VGD at ff_hot, peaks of a few tens of ps, depend on the
 tolerance: 1.3315 V and 1.3355 V at reltol 2e-5, 1.3314 V and 1.3340 V at 1e-4, and 1.3403 V
 and 1.3391 V at 5e-4. The looser setting reads up to 9 mV high. Its on-resistance, settling and droop move by less than 1%.
+
+Where the time of a conversion goes
+-----------------------------------
+
+ngspice spends 86% of a converter run loading the matrix, that is evaluating the 803 PSP
+transistors of the converter and the 44 of its standard-cell loads; factoring and solving
+take the rest. A run of power-up and four conversions at tt (the first run of the tt ramp's
+first pass, 512 ns) took 310 s alone, with 11,143 accepted and 3,719 rejected time points
+and 3.4 Newton iterations a point. The same run stopped at the ends of the phases gave
+these shares at reltol 1e-4:
+
+==============================================  ==============  ==========
+Phase                                           Time (ns)       CPU (s)
+==============================================  ==============  ==========
+supply ramp and the first CLK period            0 to 110        19
+sampling window                                 20 a conversion 4 to 6
+ten decisions                                   40 a conversion 54 to 66
+wait for the next CLK rise                      40 a conversion 4 to 7
+==============================================  ==============  ==========
+
+The decisions take about 80% of a conversion, at a mean step of 15 ps set by the
+truncation error at reltol 1e-4. The step limit only costs the quiet phases. Other changes
+were timed on the same run:
+
+- KLU in place of Sparse 1.3: 148 s against 107 s for power-up and one conversion, so
+  slower.
+- ``bypass=1``: no change (107.3 s both), since the kit's compiled PSP model is evaluated at
+  every iteration.
+- The array lumped into one ``cap_cmim`` a half-bit with ``m`` set to its unit count: 7%
+  faster, with the same codes and decision times within 0.03%. It is not used, because
+  each unit is its own instance so that a mismatch run draws each unit on its own.
+- Eight runs of power-up and one conversion at once on the 8-core machine took 97 to
+  104 s each, against 107 s alone, so runs that share the machine cost no extra CPU time.
+
+Tolerance with every step limited
+---------------------------------
+
+The stops at looser tolerances have the shape of the step-limit table. The tt offset sample
+2 at reltol 3e-4 grew its step to 140 to 175 ps while both latch nodes fell together on a
+balanced decision, and the step after CN's first rise to 0.03 V found no solution. The
+offset bench stepped up to 0.2 ns. Its 90 mismatch samples (seeds 1 to 30 at each corner,
+from the decks of commit fc87891) were run with each setting below.
+
+=========================================  ======  =============================================
+Setting                                    Stops   Samples that stopped
+=========================================  ======  =============================================
+trap, reltol 1e-4, step up to 0.2 ns       0
+trap, reltol 2e-4, step up to 0.2 ns       2       ff_hot 7 and 27
+trap, reltol 3e-4, step up to 0.2 ns       6       tt 2 and 20, ff_hot 9, 14, 22 and 30
+gear, reltol 3e-4, step up to 0.2 ns       2       tt 30, ff_hot 27
+gear, reltol 5e-4, step up to 0.2 ns       1       tt 6
+trap, reltol 3e-4, step up to 0.1 ns       0
+trap, reltol 5e-4, step up to 0.1 ns       0
+trap, reltol 5e-4, step up to 0.05 ns      0
+=========================================  ======  =============================================
+
+On the six samples that stopped at reltol 3e-4, ``nodedamping``, ``newtrunc``,
+``gmin=1e-15``, ``itl4=40``, KLU and ``vntol=1e-5`` left 3, 6, 6, 6, 3 and 2 of them
+stopping. With the step limited to 0.1 ns, reltol 3e-4 gives offsets within 0.4 mV of
+reltol 1e-4 (0.06 mV on average, against the bench's 0.1 mV resolution) and sigmas of 4.41,
+4.43 and 4.30 mV against 4.40, 4.43 and 4.25 mV. The offset bench now limits its step to
+0.1 ns like the converter runs.
+
+On the converter, the four-conversion tt run gave:
+
+=========================================  ========  ====================================
+Setting                                    CPU (s)   Decision times (ns)
+=========================================  ========  ====================================
+trap, reltol 1e-4, step up to 0.1 ns       332       37.165, 37.216, 37.279, 37.160
+trap, reltol 3e-4, step up to 0.1 ns       225       37.010, 37.015, 37.137, 36.948
+trap, reltol 5e-4, step up to 0.05 ns      243       37.337, 37.408, 37.455, 37.346
+gear, reltol 5e-4, step up to 0.1 ns       250       not read
+trap, reltol 3e-4, step up to 1 ns         stopped at 454.7 ns
+=========================================  ========  ====================================
+
+The codes are 22, 22, 23 and 23 in every run that finished. The ff_hot run of pass two that
+stopped at reltol 5e-4 in the clean-clone run of commit fc87891 converts at reltol 3e-4 with
+the 0.1 ns limit (385 s), and at reltol 5e-4 with a 0.05 ns limit (400 s). A 0.05 ns limit
+doubles the cost of the quiet phases and takes back most of what reltol 5e-4 saves, so
+reltol 3e-4 with the 0.1 ns limit is used for every bench. The sampler stress deck, which
+runs outside CI, keeps reltol 1e-4, because its figure is a peak of a few tens of ps that
+reads high at looser tolerances.
