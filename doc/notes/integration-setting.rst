@@ -186,8 +186,9 @@ were timed on the same run:
 - ``bypass=1``: no change (107.3 s both), since the kit's compiled PSP model is evaluated at
   every iteration.
 - The array lumped into one ``cap_cmim`` a half-bit with ``m`` set to its unit count: 7%
-  faster, with the same codes and decision times within 0.03%. It is not used, because
-  each unit is its own instance so that a mismatch run draws each unit on its own.
+  faster, with the same codes and decision times within 0.03%. The array is now built this
+  way. No converter run draws capacitor mismatch (the model draws each unit on its own),
+  so 512 instances a side bought nothing in ngspice.
 - Eight runs of power-up and one conversion at once on the 8-core machine took 97 to
   104 s each, against 107 s alone, so runs that share the machine cost no extra CPU time.
 

@@ -93,7 +93,7 @@ user and system time of the whole test.
 | Cell | Count | Function |
 |---|---|---|
 | `bootsw` | 2 | bootstrapped NMOS sampling switch, minimum L |
-| `cdac` | 2 | split top-plate array of 512 cap_cmim units a side |
+| `cdac` | 2 | split top-plate array of 512 cap_cmim units a side, one instance of m units a half-bit |
 | `drv` | 34 | inverting three-stage DAC driver, last stage between VREFP and VREFN |
 | `cmp` | 1 | StrongARM comparator with output inverters and the IDLE gate |
 | `slice` | 10 | window generator, DAC latch and code buffer of one bit |
