@@ -157,9 +157,9 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - A converter run that lost its step under Gear was repeated with trapezoidal
        integration, worded so that signoff did not see the failed run.
-     - One setting, ``method=trap reltol=1e-4 xmu=0.4``, for every run at every corner,
-       with the step of converter-level runs limited to 0.1 ns (R27). A run that fails
-       fails its bench.
+     - One setting, ``method=trap reltol=3e-4 xmu=0.45``, for every run at every corner,
+       with the step of converter-level runs and of the offset bench limited to 0.1 ns
+       (R27). A run that fails fails its bench.
      - Comparison with Gear at reltol 1e-4 on runs that converge with both, in
        ``doc/notes/integration-setting.rst`` (codes equal, decision times within 1%).
    * - R18
@@ -218,11 +218,16 @@ row says so and the item stands in ``signoff/pending``.
        machine.
      - Converter runs of eight conversions (fewer power-ups), a wake run that ends at the
        first flagged code, the offset ramp halved, the sampler fault on a 3-second bench,
-       trapezoidal integration. Looser tolerances were tried and stop with "timestep too
-       small" (``doc/notes/integration-setting.rst``).
+       trapezoidal integration at reltol 3e-4, which converges once every step is limited
+       to 0.1 ns, and the array as one ``cap_cmim`` instance of m units a half-bit
+       (``doc/notes/integration-setting.rst``). The architecture gives each unit its own
+       instance for its own mismatch draw, which no transistor bench makes, so the change
+       waits for the plan's review. About 80% of a conversion's time goes to its ten
+       decisions, evaluating 847 PSP transistors at a mean step of 15 ps.
      - CPU time printed by ``.ci/run`` and recorded in the README: 278 CPU-minutes on
-       commit 678ba77 and 303 on commit 58f789d, after the 0.1 ns step limit (R27). It
-       stays over the 150-minute budget and is listed in ``signoff/pending``.
+       commit 678ba77, 303 on commit 58f789d after the 0.1 ns step limit (R27), 203 on
+       commit 8c88c5b and 201 on commit 949c230. It stays over the 150-minute budget and is
+       listed in ``signoff/pending``.
    * - R25
      - serious
      - The head's settling-delay nodes swung to 1.78 V and -0.60 V on every bit, because

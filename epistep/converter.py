@@ -1,8 +1,11 @@
 import argparse
+import fcntl
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -139,10 +142,39 @@ def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extr
     return "\n".join(lines) + "\n"
 
 
+# shared by every converter run of the checkout, whichever bench or corner starts it
+CORES = ROOT / "build" / "cores"
+
+
+@contextmanager
+def core(folder=CORES, count=None):
+    """Hold one of the machine's cores for a run; runs beyond the core count wait for one.
+
+    signoff starts several benches at once, each with its own runs, and two runs on one core
+    cost about 10% more CPU time than each on its own.
+    """
+    count = count or len(os.sched_getaffinity(0))
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
 def simulate(deck_text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    with open(folder / "run.log", "w") as log:
+    with core(), open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     found = FAILURE.search(text)

@@ -1,10 +1,11 @@
 import re
+import threading
 
 import numpy as np
 import pytest
 
 from epistep.capture import Conversion
-from epistep.converter import SimulationError, Timing, conversions, input_source, level_inputs, split
+from epistep.converter import SimulationError, Timing, conversions, core, input_source, level_inputs, split
 from epistep.ramp import decision_time
 from epistep.waves import MeasurementError
 
@@ -98,3 +99,27 @@ def test_inputs_start_at_zero_with_the_supply():
     assert values[-1] == 0.0
     assert times[-1] == pytest.approx(5.0)
     assert lines[1].split()[1:3] == ["vinp_source", "vinp_signal"]
+
+
+def test_a_run_waits_for_a_free_core(tmp_path):
+    started = threading.Event()
+
+    def second():
+        with core(tmp_path, count=2):
+            started.set()
+
+    with core(tmp_path, count=2) as first, core(tmp_path, count=2) as other:
+        assert {first, other} == {0, 1}
+        waiting = threading.Thread(target=second)
+        waiting.start()
+        assert not started.wait(1.0)
+    assert started.wait(5.0)
+    waiting.join()
+
+
+def test_a_core_is_free_again_after_a_failed_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        with core(tmp_path, count=1):
+            raise RuntimeError("ngspice failed")
+    with core(tmp_path, count=1) as index:
+        assert index == 0

@@ -1,9 +1,10 @@
 Integration setting of the benches
 ==================================
 
-Every bench runs with the configuration's one setting, ``method=trap reltol=1e-4 xmu=0.4``
-(trapezoidal integration damped toward backward Euler), at every corner, and a run that fails
-fails its bench. The converter-level runs also limit the time step to 0.1 ns. The sections
+Every bench runs with the configuration's one setting, ``method=trap reltol=3e-4 xmu=0.45``
+(trapezoidal integration damped slightly toward backward Euler), at every corner, and a run
+that fails fails its bench. The converter-level runs and the offset bench also limit the time
+step to 0.1 ns, and the other block benches step at 10 ps or less. The sections
 below follow the order in which the setting was found. Looser settings were tried to cut the
 cost of the converter-level benches, which spend about 90% of their CPU time evaluating
 the PSP transistor models (the matrix factor and solve take the rest).
@@ -190,7 +191,9 @@ were timed on the same run:
   way. No converter run draws capacitor mismatch (the model draws each unit on its own),
   so 512 instances a side bought nothing in ngspice.
 - Eight runs of power-up and one conversion at once on the 8-core machine took 97 to
-  104 s each, against 107 s alone, so runs that share the machine cost no extra CPU time.
+  104 s each, against 107 s alone, so runs that share the machine cost no extra CPU time
+  while each has a core. Sixteen runs of the first 60 ns at once took 18.2 s each, against
+  16.9 s alone and 16.4 s eight at once, so two runs a core cost about 10% more.
 
 Tolerance with every step limited
 ---------------------------------
@@ -221,22 +224,54 @@ reltol 1e-4 (0.06 mV on average, against the bench's 0.1 mV resolution) and sigm
 4.43 and 4.30 mV against 4.40, 4.43 and 4.25 mV. The offset bench now limits its step to
 0.1 ns like the converter runs.
 
-On the converter, the four-conversion tt run gave:
+On the converter, the four-conversion tt run gave the times below. Several runs shared the
+machine, so the CPU times compare only roughly.
 
 =========================================  ========  ====================================
-Setting                                    CPU (s)   Decision times (ns)
+Setting (step up to 0.1 ns unless given)   CPU (s)   Decision times (ns)
 =========================================  ========  ====================================
-trap, reltol 1e-4, step up to 0.1 ns       332       37.165, 37.216, 37.279, 37.160
-trap, reltol 3e-4, step up to 0.1 ns       225       37.010, 37.015, 37.137, 36.948
-trap, reltol 5e-4, step up to 0.05 ns      243       37.337, 37.408, 37.455, 37.346
-gear, reltol 5e-4, step up to 0.1 ns       250       not read
-trap, reltol 3e-4, step up to 1 ns         stopped at 454.7 ns
+gear, reltol 1e-5                          710       37.656, 37.712, 37.765, 37.662
+trap, reltol 1e-5, xmu 0.4                 517       37.501, 37.554, 37.615, 37.511
+gear, reltol 1e-4                          419       37.568, 37.623, 37.676, 37.571
+trap, reltol 1e-4, xmu 0.4                 332       37.165, 37.216, 37.279, 37.160
+trap, reltol 3e-4, xmu 0.4                 225       37.010, 37.015, 37.137, 36.948
+trap, reltol 3e-4, xmu 0.45                240       37.458, 37.446, 37.535, 37.452
+trap, reltol 3e-4, xmu 0.5                 247       37.937, 38.022, 38.071, 37.996
+gear, reltol 5e-4                          250       37.323, 37.372, 37.399, 37.320
+trap, reltol 5e-4, xmu 0.4, up to 0.05 ns  243       37.337, 37.408, 37.455, 37.346
+trap, reltol 3e-4, xmu 0.4, up to 1 ns     stopped at 454.7 ns
 =========================================  ========  ====================================
 
-The codes are 22, 22, 23 and 23 in every run that finished. The ff_hot run of pass two that
-stopped at reltol 5e-4 in the clean-clone run of commit fc87891 converts at reltol 3e-4 with
-the 0.1 ns limit (385 s), and at reltol 5e-4 with a 0.05 ns limit (400 s). A 0.05 ns limit
-doubles the cost of the quiet phases and takes back most of what reltol 5e-4 saves, so
-reltol 3e-4 with the 0.1 ns limit is used for every bench. The sampler stress deck, which
-runs outside CI, keeps reltol 1e-4, because its figure is a peak of a few tens of ps that
-reads high at looser tolerances.
+The codes are 22, 22, 23 and 23 in every run that finished. The damping of ``xmu=0.4``
+shortens the decisions. At reltol 3e-4 it puts them 1.4% to 1.7% short of gear at reltol 1e-4
+at tt, where ``xmu=0.45`` stays within 0.5%. The first run of each corner's first pass
+compares the same way. Its levels are fixed, and the netlists of commits 58f789d and 8c88c5b
+are equal. The reltol 1e-4 row is from the clean-clone run of 58f789d, the row of reltol 3e-4
+with ``xmu=0.4`` from that of 8c88c5b, and the others are that run's decks rerun alone. The
+codes are 23 four times at ss_cold, and 21, 22, 22 and 22 at ff_hot, in every run.
+
+=================================  ===============================  ===============================
+Setting                            ss_cold, decision times (ns)     ff_hot, decision times (ns)
+=================================  ===============================  ===============================
+gear, reltol 1e-4                  60.84, 60.56, 60.49, 60.64       26.87, 26.87, 26.84, 26.85
+trap, reltol 1e-4, xmu 0.4         60.38, 60.12, 60.04, 60.19       26.64, 26.66, 26.61, 26.61
+trap, reltol 3e-4, xmu 0.4         60.55, 60.24, 60.17, 60.31       26.45, 26.44, 26.44, 26.41
+trap, reltol 3e-4, xmu 0.45        61.04, 60.74, 60.69, 60.82       26.78, 26.77, 26.73, 26.75
+trap, reltol 3e-4, xmu 0.5         not run                          27.10, 27.07, 27.02, 27.05
+=================================  ===============================  ===============================
+
+At reltol 3e-4 and ``xmu=0.45`` the decision times lie within 0.5% of gear at reltol 1e-4 at
+every corner (0.29% to 0.47% shorter at tt, 0.30% to 0.33% longer at ss_cold, 0.33% to 0.41%
+shorter at ff_hot). The tt row of reltol 1e-4 with ``xmu=0.4`` was 1.07% short. The 90 offset
+samples converge at reltol 3e-4 and ``xmu=0.45`` with the step limited to 0.1 ns. So do the
+two ss_cold runs of pass two of commit 8c88c5b, with the same codes as under ``xmu=0.4``, and
+the ff_hot run of pass two that stopped at reltol 5e-4 in the clean-clone run of commit
+fc87891 (395 s). That run also converts at reltol 3e-4 with ``xmu=0.4`` (385 s) and at reltol
+5e-4 with a 0.05 ns limit (400 s). A 0.05 ns limit doubles the cost of the quiet phases and
+takes back most of what reltol 5e-4 saves.
+
+``method=trap reltol=3e-4 xmu=0.45`` with the 0.1 ns limit is therefore used for every bench.
+A pass-two level sits on a code edge by design, so a change of setting may move its code by
+one without moving the INL reading. The sampler stress deck, which runs outside CI, keeps
+reltol 1e-4, because its figure is a peak of a few tens of ps that reads high at looser
+tolerances.
