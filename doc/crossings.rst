@@ -14,21 +14,22 @@ ss_bcs_cold   ss         1.08 V  -40 C   bcs
 ff_wcs_hot    ff         1.32 V  85 C    wcs
 ============  =========  ======  ======  ========
 
-The delay, offset, noise, reference and balance benches ran on commit 676ca5c. The sampler,
-bootstart and wake benches ran on commit 58f789d, which resized the sampling switch. The
-cells of the first five benches are the same in both commits. Every figure is from a
-schematic netlist.
+The delay, offset, noise, reference, balance, bootstart and wake benches ran on commit
+70548a6, under the one integration setting of CI (``method=trap reltol=3e-4 xmu=0.45``).
+The sampler bench ran on commit 58f789d at reltol 1e-4, the setting that its deck keeps for
+its peaks of a few tens of ps (``doc/notes/integration-setting.rst``), and the sampling
+switch has not changed since. Every figure is from a schematic netlist.
 
 =========================================  ==========  ===========  ===========  ===========
 Figure                                     Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
 =========================================  ==========  ===========  ===========  ===========
-logic_delay (ps)                           400         120.0        224.2        81.2
-offset, no mismatch (mV)                   reported    -0.037       -0.037       0.063
+logic_delay (ps)                           400         120.8        224.8        81.9
+offset, no mismatch (mV)                   reported    -0.037       -0.037       -0.037
 comparator noise, estimate (mV rms)        0.4         0.348        0.159        0.353
-reference settling (mV)                    0.5         0.200        0.158        0.416
-comparator balance margin (mV)             150         195.9        245.7        199.7
-sampler start-up error (mV)                0.98        0.006        0.000005     0.006
-wake (ns)                                  1000        235.5        257.2        227.4
+reference settling (mV)                    0.5         0.199        0.158        0.415
+comparator balance margin (mV)             150         195.9        245.6        199.7
+sampler start-up error (mV)                0.98        0.006        0.000004     0.006
+wake (ns)                                  1000        235.8        257.8        227.5
 sampler Ron max (ohm)                      reported    108.2        147.7        66.8
 sampler settling (uV)                      reported    10.8         1.0          13.4
 sampler droop (mV)                         reported    0.681        0.0003       0.728
@@ -41,5 +42,5 @@ Every block works at every crossing, and every row of the specification and of t
 configuration is met there. The sampler's VGS and VGD at ff_wcs_hot exceed the device stress
 budget by the same margin as at ff_hot, where the supply is also 1.32 V. That item stands in
 ``signoff/pending`` with its three attempts (``doc/notes/sampler-stress.rst``). The reference
-settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.416 mV, against
-0.246 mV with 1 ohm and 3 nH).
+settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.415 mV, against
+0.249 mV with 1 ohm and 3 nH).

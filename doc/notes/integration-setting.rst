@@ -193,7 +193,10 @@ were timed on the same run:
 - Eight runs of power-up and one conversion at once on the 8-core machine took 97 to
   104 s each, against 107 s alone, so runs that share the machine cost no extra CPU time
   while each has a core. Sixteen runs of the first 60 ns at once took 18.2 s each, against
-  16.9 s alone and 16.4 s eight at once, so two runs a core cost about 10% more.
+  16.9 s alone and 16.4 s eight at once, so two runs a core cost about 10% more. signoff
+  starts several converter benches at once, each with four runs, so every converter run now
+  waits for a free core (``core`` in ``epistep/converter.py``). That took the user time of
+  ``.ci/run`` from 216 to 185 CPU-minutes on commit 70548a6.
 
 Tolerance with every step limited
 ---------------------------------

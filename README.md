@@ -18,28 +18,28 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 58f789d (empty HOME,
+Every figure below comes from one clean-clone run of `.ci/run` on commit 70548a6 (empty HOME,
 `../shared` beside it), which ended SIGNOFF OPEN with both planted faults caught. Every figure
 is from schematic netlists with estimated wire loads, under the one integration setting
-(`method=trap reltol=1e-4 xmu=0.4`, converter-level steps at most 0.1 ns).
+(`method=trap reltol=3e-4 xmu=0.45`, converter-level and offset steps at most 0.1 ns).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| logic_delay, CP or CN to driver input (ps) | at most 400 | 128.3 | 222.1 | 81.2 | met on schematics; extraction pending |
-| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 37.6 | 61.3 | 27.0 | met |
+| logic_delay, CP or CN to driver input (ps) | at most 400 | 129.1 | 222.7 | 82.0 | met on schematics; extraction pending |
+| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 37.9 | 61.9 | 27.2 | met |
 | ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | met (0.5 is the reading of an error below 1 LSB) |
-| wake, first valid code after release (ns) | at most 1000 | 236.4 | 259.7 | 225.9 | met |
-| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 77.87 | | | met (VREFN sinks 12.63) |
+| wake, first valid code after release (ns) | at most 1000 | 236.7 | 260.3 | 226.0 | met |
+| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 77.87 | | | met (VREFN sinks 12.60) |
 | sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 62.87 | | | met |
 | sndr_model (dB) | at least 55 | | | | pending, model not built |
 | model_agree (LSB) | at most 1 | | | | pending, model not built |
-| offset, no mismatch (mV, reported) | none | -0.037 | -0.037 | 0.063 | reported |
-| offset_sigma, 30 samples (mV, reported) | none | 4.40 | 4.43 | 4.25 | reported |
+| offset, no mismatch (mV, reported) | none | -0.037 | -0.037 | -0.037 | reported |
+| offset_sigma, 30 samples (mV, reported) | none | 4.41 | 4.43 | 4.30 | reported |
 | ramp_20msps (LSB, stretch) | at most 1 | 0.5 | | | met |
-| sampler_start (mV, project row) | at most 0.98 | 0.00046 | 0.000067 | 0.0061 | met |
+| sampler_start (mV, project row) | at most 0.98 | 0.00046 | 0.000073 | 0.0062 | met |
 | comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.267 | 0.159 | 0.353 | met |
-| reference_settle (mV, project row) | at most 0.5 | 0.218 | 0.156 | 0.329 | met |
-| comparator_balance, margin (mV, project row) | at least 150 | 280.7 | 245.7 | 199.7 | met |
+| reference_settle (mV, project row) | at most 0.5 | 0.219 | 0.157 | 0.328 | met |
+| comparator_balance, margin (mV, project row) | at least 150 | 280.7 | 245.6 | 199.7 | met |
 
 The same benches at the crossings of the ranges that CI does not run are in
 `doc/crossings.rst`. Everything not built or not met yet is listed, with its reason, in
@@ -158,28 +158,34 @@ plate on VSS, a patch of `xschem/bootsw.sch`) must fail sampler_start.
 
 ## Simulation time
 
-The run above took 2,578 s of wall time and 18,160 s of user time (303 CPU-minutes) on an
-8-core machine, as `.ci/run` printed it. `make crossings` ran beside it for part of the
-time. The converter-level conversion is the costly unit, and the benches below split their
-records over single-threaded ngspice runs, each in its own folder. The table sums the time
-that ngspice reported, or that each run took, over the runs of each bench. The benches shared
-the machine, so the sum is larger than the user time, but the shares hold.
+The run above took 1,581 s of wall time and 11,080 s of user time (185 CPU-minutes) on an
+8-core machine, as `.ci/run` printed it. The converter-level conversion is the costly unit, and
+the benches below split their records over single-threaded ngspice runs, each in its own
+folder. A converter run waits for a free core before it starts, so runs of benches that signoff
+starts together do not share a core. The table sums the time that ngspice reported, or that each
+deck took, over the runs of each bench. Those are wall times of runs that mostly had a core
+each, and they add up to 12,185 s.
 
 | Bench | Runs | tt (s) | ss_cold (s) | ff_hot (s) | Share |
 |---|---|---|---|---|---|
-| ramp | 2 of 4 and 4 of 8 conversions a corner | 7,785 | 7,878 | 7,492 | 58% |
-| sine | 4 of 8 conversions | 6,732 | | | 17% |
-| ramp20 | 2 of 4 and 4 of 8 conversions | 5,897 | | | 15% |
-| wake | 2 cases a corner, each to its first valid code | 532 | 536 | 613 | 4% |
-| delay | 2 signs a corner | 255 | 265 | 325 | 2% |
-| offset | nominal and 30 mismatch samples a corner | 329 | 316 | 317 | 2% |
-| reference | 2 board sources a corner | 187 | 201 | 190 | 1% |
-| balance, noise, bootstart | one run a corner each | 20 | 21 | 20 | under 1% |
+| ramp | 2 of 4 and 4 of 8 conversions a corner | 2,258 | 2,270 | 2,142 | 55% |
+| ramp20 | 2 of 4 and 4 of 8 conversions | 1,664 | | | 14% |
+| sine | 4 of 8 conversions | 1,660 | | | 14% |
+| wake | 2 cases a corner, each to its first valid code | 298 | 308 | 282 | 7% |
+| delay | 2 signs a corner | 170 | 170 | 208 | 4% |
+| offset | nominal and 30 mismatch samples a corner | 163 | 151 | 172 | 4% |
+| reference | 2 board sources a corner | 79 | 86 | 71 | 2% |
+| balance, noise, bootstart | one run a corner each | 10 | 12 | 13 | under 1% |
 
-CI stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375
-CPU-minutes. Runs of eight conversions, one power-up per run, a wake that stops at its first
-valid code, the halved offset ramp and the sampler fault on its own 3-second bench brought
-it to 278 (commit 678ba77). The 0.1 ns step limit, which made every ss_cold ramp run
-converge, and the balance bench took it back to 303. On 2 cores CI would take about 2.5
-hours. About 90% of it goes to the 192 conversions of the ramp, ramp20 and sine benches,
-which the rows need as they stand.
+A conversion at tt takes about 55 s of CPU time, and its ten decisions about 80% of that, with
+847 PSP transistors evaluated at a mean step of 15 ps. The rows need 192 conversions (ramp
+and ramp20 at 40 each a corner, sine at 32), which alone take about 160 CPU-minutes, so CI
+stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375.
+Runs of eight conversions, a wake that stops at its first valid code, the halved offset ramp
+and the sampler fault on its own short bench brought it to 278 (commit 678ba77), and the
+0.1 ns step limit took it back to 303 (commit 58f789d). reltol 3e-4, which converges once
+every step is limited to 0.1 ns, gave 203 (commit 8c88c5b), and the array as one instance of
+m units a half-bit 201 (commit 949c230). Less damping (`xmu=0.45`), which keeps decision times
+within 0.5% of gear at reltol 1e-4, cost 216 (commit f8f2657), and converter runs that wait
+for a free core brought it to 185 (commit 70548a6). On 2 cores CI would take about 95 minutes.
+The trials behind these steps are in `doc/notes/integration-setting.rst`.
