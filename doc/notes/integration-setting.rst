@@ -3,8 +3,8 @@ Integration setting of the benches
 
 Every bench runs with the configuration's one setting, ``method=trap reltol=3e-4 xmu=0.45``
 (trapezoidal integration damped slightly toward backward Euler), at every corner, and a run
-that fails fails its bench. The converter-level runs and the offset bench also limit the time
-step to 0.1 ns, and the other block benches step at 10 ps or less. The sections
+that fails fails its bench. The converter-level runs and the offset and bootstart benches
+limit the time step to 0.1 ns, and the other block benches step at 10 ps or less. The sections
 below follow the order in which the setting was found. Looser settings were tried to cut the
 cost of the converter-level benches, which spend about 90% of their CPU time evaluating
 the PSP transistor models (the matrix factor and solve take the rest).
