@@ -3,10 +3,12 @@ KIT := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := cmp slice
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim sampler crossings unit signoff test clean
+.PHONY: all netlist layout sim sampler crossings unit signoff test clean
 
 all: netlist
 
@@ -18,6 +20,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd xschem && PDK=$(KIT) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/netlist \
 	  --tcl 'set undo_type memory' $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# magic leaves no error status, so a layout counts only when its script wrote the GDS
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/gds/$* && mkdir -p build/gds/$*
+	@rm -f $@
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
+	@test -s build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "magic wrote no GDS for $*"; exit 1; }
+	@! grep -E '^(Error|Tcl error)|error while' build/gds/$*/magic.log || { echo "magic reported errors for $*"; exit 1; }
+	mv build/gds/$*/$*.gds $@
 
 xschem/cdac.sch xschem/cdac.sym &: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py xschem
@@ -33,13 +46,13 @@ sampler: build/netlist/bootsw.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
