@@ -101,12 +101,12 @@ set xl 0.1
 set xr 18.35
 
 # columns
-set x1 1.8
-set x2 3.3
-set x3 4.6
-set x4 5.9
-set x5 7.2
-set x6 8.5
+set x1 1.15
+set x2 2.65
+set x3 3.95
+set x4 5.25
+set x5 6.55
+set x6 7.85
 set x7 10.4
 set x8 11.7
 set x9 13.1
@@ -114,12 +114,12 @@ set x10 14.7
 set x11 16.25
 set x12 17.55
 
-# vertical metal3
+# vertical metal3, with VDD between the comparator outputs as a shield
 set xvss 0.3
-set xvdd 0.95
-set xrst 8.3
-set xwait 8.755
-set xcn 9.25
+set xrst 7.65
+set xwait 8.105
+set xcn 8.6
+set xvdd 9.15
 set xcp 9.7
 
 # rails and ties
@@ -302,6 +302,9 @@ pair $x5 $yn $yp $c1
 gate $x6 $yn $c2
 gate $x6 $yp $c0
 pair $x12 $yn $yp $c0
+
+# the code buffer loads LP only, so its gate wire is repeated on LN
+pair $x12 -$yn -$yp -$c0
 hwire metal2 [expr {$x1 + 0.215}] [expr {$x2 - 0.255}] $c0
 hwire metal2 [expr {$x1 - 0.255}] $x3 $c1
 hwire metal2 $x4 $x8 $c0
