@@ -73,7 +73,7 @@ proc gate {x ypad y} {
     via via1 $x $y
 }
 
-# nmos over pmos sharing one gate net
+# one column's nmos and pmos on a shared gate net
 proc pair {x ya yb y} {
     rect metal1 [expr {$x - 0.13}] [expr {min($ya, $yb) - 0.08}] [expr {$x + 0.13}] [expr {max($ya, $yb) + 0.08}]
     via via1 $x $y
@@ -83,8 +83,8 @@ proc pair {x ya yb y} {
 set edge 6.84
 set yp 2.4
 set yn 4.45
-set sp [expr {$yp - 0.29}]
-set sn [expr {$yn + 0.29}]
+set pstart [expr {$yp - 0.29}]
+set nstart [expr {$yn + 0.29}]
 set c0 2.465
 set c1 2.945
 set c2 3.425
@@ -97,8 +97,8 @@ set n1 4.95
 set n2 5.36
 set n3 5.77
 set vss 6.3
-set xl 0.1
-set xr 18.35
+set xleft 0.1
+set xright 18.35
 
 # columns
 set x1 1.15
@@ -124,12 +124,12 @@ set xcp 9.7
 
 # rails and ties
 foreach s {1 -1} {
-    rect metal1 $xl [expr {$s * 6.1}] $xr [expr {$s * 6.54}]
-    rect psd [expr {$xl + 0.1}] [expr {$s * 6.17}] [expr {$xr - 0.1}] [expr {$s * 6.47}]
+    rect metal1 $xleft [expr {$s * 6.1}] $xright [expr {$s * 6.54}]
+    rect psd [expr {$xleft + 0.1}] [expr {$s * 6.17}] [expr {$xright - 0.1}] [expr {$s * 6.47}]
 }
-rect metal1 $xl -0.22 $xr 0.22
-rect nwell $xl -2.6 $xr 2.6
-rect nsd [expr {$xl + 0.3}] -0.15 [expr {$xr - 0.3}] 0.15
+rect metal1 $xleft -0.22 $xright 0.22
+rect nwell $xleft -2.6 $xright 2.6
+rect nsd [expr {$xleft + 0.3}] -0.15 [expr {$xright - 0.3}] 0.15
 
 # window logic, upper half
 fet M13 nmos 0.8 0.13 1 $x1 $yn b
@@ -174,9 +174,9 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M
     fet $keep_n nmos 0.15 0.26 1 $x11 [expr {$s * $yn}] $nside
     fet $keep_p pmos 0.15 0.4 1 [expr {$x11 + 0.07}] [expr {$s * $yp}] $pside
 
-    set syn [expr {$s * $sn}]
-    set syp [expr {$s * $sp}]
-    set rn [expr {$s * $vss}]
+    set nfrom [expr {$s * $nstart}]
+    set pfrom [expr {$s * $pstart}]
+    set rail [expr {$s * $vss}]
 
     # input pair gates, fingers joined
     rect metal1 [expr {$x9 - 0.41}] [expr {$s * $yn - 0.08}] [expr {$x9 + 0.41}] [expr {$s * $yn + 0.08}]
@@ -193,35 +193,35 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M
     hwire metal2 [expr {$x7 + 0.315}] $x9 [expr {$s * $c3}]
 
     # nmos row
-    tap [expr {$x7 - 0.315}] $syn [expr {$s * $n2}]
+    tap [expr {$x7 - 0.315}] $nfrom [expr {$s * $n2}]
     stack [expr {$x7 + 0.315}] [expr {$s * $n3}]
-    strip [expr {$x7 + 0.315}] $syn [expr {$s * ($n3 + 0.145)}]
-    strip [expr {$x8 - 0.255}] $syn [expr {$s * ($sn + 0.26)}]
-    bridge [expr {$x7 + 0.315}] [expr {$x8 - 0.255}] [expr {$s * ($sn + 0.13)}]
-    strip [expr {$x8 + 0.255}] $syn $rn
-    strip [expr {$x9 - 0.56}] $syn $rn
-    tap $x9 $syn [expr {$s * $n1}]
-    strip [expr {$x9 + 0.56}] $syn $rn
+    strip [expr {$x7 + 0.315}] $nfrom [expr {$s * ($n3 + 0.145)}]
+    strip [expr {$x8 - 0.255}] $nfrom [expr {$s * ($nstart + 0.26)}]
+    bridge [expr {$x7 + 0.315}] [expr {$x8 - 0.255}] [expr {$s * ($nstart + 0.13)}]
+    strip [expr {$x8 + 0.255}] $nfrom $rail
+    strip [expr {$x9 - 0.56}] $nfrom $rail
+    tap $x9 $nfrom [expr {$s * $n1}]
+    strip [expr {$x9 + 0.56}] $nfrom $rail
     stack [expr {$x10 - 0.51}] [expr {$s * $n3}]
-    strip [expr {$x10 - 0.51}] $syn [expr {$s * ($n3 + 0.145)}]
-    strip $x10 $syn $rn
-    tap [expr {$x11 - 0.35}] $syn [expr {$s * $n1}]
-    strip [expr {$x11 + 0.35}] $syn $rn
+    strip [expr {$x10 - 0.51}] $nfrom [expr {$s * ($n3 + 0.145)}]
+    strip $x10 $nfrom $rail
+    tap [expr {$x11 - 0.35}] $nfrom [expr {$s * $n1}]
+    strip [expr {$x11 + 0.35}] $nfrom $rail
     hwire metal2 $x9 [expr {$x11 - 0.35}] [expr {$s * $n1}]
 
     # pmos row
-    tap [expr {$x7 - 0.195}] $syp [expr {$s * $p2}]
+    tap [expr {$x7 - 0.195}] $pfrom [expr {$s * $p2}]
     stack [expr {$x7 + 0.315}] [expr {$s * $p3}]
-    strip [expr {$x7 + 0.315}] $syp [expr {$s * ($p3 - 0.145)}]
-    tap [expr {$x8 - 0.255}] $syp [expr {$s * $p1}]
-    strip [expr {$x8 + 0.255}] $syp 0
+    strip [expr {$x7 + 0.315}] $pfrom [expr {$s * ($p3 - 0.145)}]
+    tap [expr {$x8 - 0.255}] $pfrom [expr {$s * $p1}]
+    strip [expr {$x8 + 0.255}] $pfrom 0
     stack [expr {$x10 - 0.51}] [expr {$s * $p2}]
-    strip [expr {$x10 - 0.51}] $syp [expr {$s * ($p2 - 0.145)}]
-    strip $x10 $syp 0
-    tap [expr {$x10 + 0.51}] $syp [expr {$s * $p2}]
+    strip [expr {$x10 - 0.51}] $pfrom [expr {$s * ($p2 - 0.145)}]
+    strip $x10 $pfrom 0
+    tap [expr {$x10 + 0.51}] $pfrom [expr {$s * $p2}]
     hwire metal2 [expr {$x10 - 0.51}] [expr {$x10 + 0.51}] [expr {$s * $p2}]
-    tap [expr {$x11 - 0.35}] $syp [expr {$s * $p1}]
-    strip [expr {$x11 + 0.49}] $syp 0
+    tap [expr {$x11 - 0.35}] $pfrom [expr {$s * $p1}]
+    strip [expr {$x11 + 0.49}] $pfrom 0
     hwire metal2 [expr {$x8 - 0.255}] [expr {$x11 - 0.35}] [expr {$s * $p1}]
 
     # latch node, its complement and the input to metal3
@@ -235,8 +235,8 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M
     via via2 [expr {$x11 - 0.35}] [expr {$s * $c0}]
 
     # outputs at the right edge
-    hwire metal2 [expr {$x10 - 0.255}] [expr {$xr - 0.145}] [expr {$s * $c0}]
-    hwire metal2 $x1 [expr {$xr - 0.145}] [expr {$s * $c4}]
+    hwire metal2 [expr {$x10 - 0.255}] [expr {$xright - 0.145}] [expr {$s * $c0}]
+    hwire metal2 $x1 [expr {$xright - 0.145}] [expr {$s * $c4}]
 
     # comparator output taps
     if {$s > 0} {set xbus $xcp} else {set xbus $xcn}
@@ -248,49 +248,49 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M
 
 # window logic nmos row
 stack [expr {$x1 - 0.255}] $n3
-strip [expr {$x1 - 0.255}] $sn [expr {$n3 + 0.145}]
-strip [expr {$x1 + 0.255}] $sn $vss
+strip [expr {$x1 - 0.255}] $nstart [expr {$n3 + 0.145}]
+strip [expr {$x1 + 0.255}] $nstart $vss
 stack [expr {$x2 - 0.255}] $n3
-strip [expr {$x2 - 0.255}] $sn [expr {$n3 + 0.145}]
-strip [expr {$x2 + 0.255}] $sn $vss
-strip [expr {$x3 - 0.255}] $sn $vss
-strip [expr {$x3 + 0.255}] $sn [expr {$sn + 0.26}]
-strip [expr {$x4 - 0.255}] $sn [expr {$sn + 0.26}]
-bridge [expr {$x3 + 0.255}] [expr {$x4 - 0.255}] [expr {$sn + 0.13}]
+strip [expr {$x2 - 0.255}] $nstart [expr {$n3 + 0.145}]
+strip [expr {$x2 + 0.255}] $nstart $vss
+strip [expr {$x3 - 0.255}] $nstart $vss
+strip [expr {$x3 + 0.255}] $nstart [expr {$nstart + 0.26}]
+strip [expr {$x4 - 0.255}] $nstart [expr {$nstart + 0.26}]
+bridge [expr {$x3 + 0.255}] [expr {$x4 - 0.255}] [expr {$nstart + 0.13}]
 stack [expr {$x4 + 0.255}] $n3
-strip [expr {$x4 + 0.255}] $sn [expr {$n3 + 0.145}]
-strip [expr {$x5 - 0.255}] $sn $vss
+strip [expr {$x4 + 0.255}] $nstart [expr {$n3 + 0.145}]
+strip [expr {$x5 - 0.255}] $nstart $vss
 stack [expr {$x5 + 0.255}] $n3
-strip [expr {$x5 + 0.255}] $sn [expr {$n3 + 0.145}]
-strip [expr {$x6 - 0.255}] $sn $vss
+strip [expr {$x5 + 0.255}] $nstart [expr {$n3 + 0.145}]
+strip [expr {$x6 - 0.255}] $nstart $vss
 stack [expr {$x6 + 0.255}] $n1
-strip [expr {$x6 + 0.255}] $sn [expr {$n1 + 0.145}]
+strip [expr {$x6 + 0.255}] $nstart [expr {$n1 + 0.145}]
 stack [expr {$x12 - 0.255}] $n2
-strip [expr {$x12 - 0.255}] $sn [expr {$n2 + 0.145}]
-strip [expr {$x12 + 0.255}] $sn $vss
-hwire metal2 [expr {$x12 - 0.255}] [expr {$xr - 0.145}] $n2
+strip [expr {$x12 - 0.255}] $nstart [expr {$n2 + 0.145}]
+strip [expr {$x12 + 0.255}] $nstart $vss
+hwire metal2 [expr {$x12 - 0.255}] [expr {$xright - 0.145}] $n2
 
 # window logic pmos row
-tap [expr {$x1 - 0.255}] $sp $p1
-strip [expr {$x1 + 0.685}] $sp 0
+tap [expr {$x1 - 0.255}] $pstart $p1
+strip [expr {$x1 + 0.685}] $pstart 0
 stack [expr {$x2 - 0.255}] $p3
-strip [expr {$x2 - 0.255}] $sp [expr {$p3 - 0.145}]
-strip [expr {$x2 + 0.255}] $sp 0
-strip [expr {$x3 - 0.255}] $sp 0
-tap [expr {$x3 + 0.255}] $sp $p2
-strip [expr {$x4 - 0.255}] $sp 0
+strip [expr {$x2 - 0.255}] $pstart [expr {$p3 - 0.145}]
+strip [expr {$x2 + 0.255}] $pstart 0
+strip [expr {$x3 - 0.255}] $pstart 0
+tap [expr {$x3 + 0.255}] $pstart $p2
+strip [expr {$x4 - 0.255}] $pstart 0
 stack [expr {$x4 + 0.255}] $p2
-strip [expr {$x4 + 0.255}] $sp [expr {$p2 - 0.145}]
+strip [expr {$x4 + 0.255}] $pstart [expr {$p2 - 0.145}]
 hwire metal2 [expr {$x3 + 0.255}] [expr {$x4 + 0.255}] $p2
-strip [expr {$x5 - 0.255}] $sp 0
+strip [expr {$x5 - 0.255}] $pstart 0
 stack [expr {$x5 + 0.255}] $p3
-strip [expr {$x5 + 0.255}] $sp [expr {$p3 - 0.145}]
-tap [expr {$x6 - 0.255}] $sp $p1
-strip [expr {$x6 + 0.255}] $sp 0
+strip [expr {$x5 + 0.255}] $pstart [expr {$p3 - 0.145}]
+tap [expr {$x6 - 0.255}] $pstart $p1
+strip [expr {$x6 + 0.255}] $pstart 0
 hwire metal2 [expr {$x1 - 0.255}] [expr {$x6 - 0.255}] $p1
 stack [expr {$x12 - 0.255}] $p3
-strip [expr {$x12 - 0.255}] $sp [expr {$p3 - 0.145}]
-strip [expr {$x12 + 0.255}] $sp 0
+strip [expr {$x12 - 0.255}] $pstart [expr {$p3 - 0.145}]
+strip [expr {$x12 + 0.255}] $pstart 0
 
 # window logic channel
 gate $x1 $yn $c4
@@ -316,40 +316,40 @@ hwire metal2 [expr {$x5 + 0.255}] $x7 -$c2
 
 # arming latch nmos row
 stack [expr {$x1 - 0.255}] -$n3
-strip [expr {$x1 - 0.255}] -$sn [expr {-$n3 - 0.145}]
-strip [expr {$x1 + 0.255}] -$sn -$vss
-tap [expr {$x2 - 0.255}] -$sn -$n1
-strip [expr {$x2 + 0.255}] -$sn [expr {-$sn - 0.26}]
-strip [expr {$x3 - 0.255}] -$sn [expr {-$sn - 0.26}]
-bridge [expr {$x2 + 0.255}] [expr {$x3 - 0.255}] [expr {-$sn - 0.13}]
-strip [expr {$x3 + 0.255}] -$sn -$vss
+strip [expr {$x1 - 0.255}] -$nstart [expr {-$n3 - 0.145}]
+strip [expr {$x1 + 0.255}] -$nstart -$vss
+tap [expr {$x2 - 0.255}] -$nstart -$n1
+strip [expr {$x2 + 0.255}] -$nstart [expr {-$nstart - 0.26}]
+strip [expr {$x3 - 0.255}] -$nstart [expr {-$nstart - 0.26}]
+bridge [expr {$x2 + 0.255}] [expr {$x3 - 0.255}] [expr {-$nstart - 0.13}]
+strip [expr {$x3 + 0.255}] -$nstart -$vss
 stack [expr {$x4 - 0.255}] -$n1
-strip [expr {$x4 - 0.255}] -$sn [expr {-$n1 - 0.145}]
-strip [expr {$x4 + 0.255}] -$sn -$vss
+strip [expr {$x4 - 0.255}] -$nstart [expr {-$n1 - 0.145}]
+strip [expr {$x4 + 0.255}] -$nstart -$vss
 stack [expr {$x5 - 0.255}] -$n1
-strip [expr {$x5 - 0.255}] -$sn [expr {-$n1 - 0.145}]
-strip [expr {$x5 + 0.255}] -$sn -$vss
-tap [expr {$x6 - 0.255}] -$sn -$n1
-strip [expr {$x6 + 0.255}] -$sn -$vss
+strip [expr {$x5 - 0.255}] -$nstart [expr {-$n1 - 0.145}]
+strip [expr {$x5 + 0.255}] -$nstart -$vss
+tap [expr {$x6 - 0.255}] -$nstart -$n1
+strip [expr {$x6 + 0.255}] -$nstart -$vss
 hwire metal2 [expr {$x2 - 0.255}] [expr {$x4 - 0.255}] -$n1
 hwire metal2 [expr {$x5 - 0.255}] [expr {$x6 - 0.255}] -$n1
 
 # arming latch pmos row
-strip [expr {$x2 - 0.255}] -$sp 0
-strip [expr {$x2 + 0.255}] -$sp [expr {-$sp + 0.26}]
-tap [expr {$x3 - 0.255}] -$sp -$p1
-bridge [expr {$x2 + 0.255}] [expr {$x3 - 0.255}] [expr {-$sp + 0.13}]
-strip [expr {$x3 + 0.255}] -$sp 0
+strip [expr {$x2 - 0.255}] -$pstart 0
+strip [expr {$x2 + 0.255}] -$pstart [expr {-$pstart + 0.26}]
+tap [expr {$x3 - 0.255}] -$pstart -$p1
+bridge [expr {$x2 + 0.255}] [expr {$x3 - 0.255}] [expr {-$pstart + 0.13}]
+strip [expr {$x3 + 0.255}] -$pstart 0
 stack [expr {$x4 - 0.255}] -$p2
-strip [expr {$x4 - 0.255}] -$sp [expr {-$p2 + 0.145}]
-tap [expr {$x4 + 0.255}] -$sp -$p1
+strip [expr {$x4 - 0.255}] -$pstart [expr {-$p2 + 0.145}]
+tap [expr {$x4 + 0.255}] -$pstart -$p1
 hwire metal2 [expr {$x3 - 0.255}] [expr {$x4 + 0.255}] -$p1
 stack [expr {$x5 - 0.255}] -$p2
-strip [expr {$x5 - 0.255}] -$sp [expr {-$p2 + 0.145}]
-strip [expr {$x5 + 0.255}] -$sp [expr {-$sp + 0.26}]
-strip [expr {$x6 - 0.255}] -$sp [expr {-$sp + 0.26}]
-bridge [expr {$x5 + 0.255}] [expr {$x6 - 0.255}] [expr {-$sp + 0.13}]
-strip [expr {$x6 + 0.255}] -$sp 0
+strip [expr {$x5 - 0.255}] -$pstart [expr {-$p2 + 0.145}]
+strip [expr {$x5 + 0.255}] -$pstart [expr {-$pstart + 0.26}]
+strip [expr {$x6 - 0.255}] -$pstart [expr {-$pstart + 0.26}]
+bridge [expr {$x5 + 0.255}] [expr {$x6 - 0.255}] [expr {-$pstart + 0.13}]
+strip [expr {$x6 + 0.255}] -$pstart 0
 
 # arming latch channel
 gate $x1 -$yn -$c4
@@ -416,9 +416,9 @@ foreach cut $vias {
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     paint $type
 }
-rect psc [expr {$xl + 0.2}] 6.24 [expr {$xr - 0.2}] 6.40
-rect psc [expr {$xl + 0.2}] -6.40 [expr {$xr - 0.2}] -6.24
-rect nsc [expr {$xl + 0.4}] -0.08 [expr {$xr - 0.4}] 0.08
+rect psc [expr {$xleft + 0.2}] 6.24 [expr {$xright - 0.2}] 6.40
+rect psc [expr {$xleft + 0.2}] -6.40 [expr {$xright - 0.2}] -6.24
+rect nsc [expr {$xleft + 0.4}] -0.08 [expr {$xright - 0.4}] 0.08
 
 # ports
 set index 0
@@ -434,11 +434,11 @@ pin ENI metal3 [expr {$xchain - 0.1}] -$edge [expr {$xchain + 0.1}] [expr {-$edg
 pin ENO metal3 [expr {$xchain - 0.1}] [expr {$edge - 0.3}] [expr {$xchain + 0.1}] $edge
 pin RST metal3 [expr {$xrst - 0.1}] -0.5 [expr {$xrst + 0.1}] 0.5
 pin WAIT metal3 [expr {$xwait - 0.1}] -0.5 [expr {$xwait + 0.1}] 0.5
-pin LP metal2 [expr {$xr - 0.3}] [expr {$c0 - 0.1}] $xr [expr {$c0 + 0.1}]
-pin LN metal2 [expr {$xr - 0.3}] [expr {-$c0 - 0.1}] $xr [expr {-$c0 + 0.1}]
-pin LPB metal2 [expr {$xr - 0.3}] [expr {$c4 - 0.1}] $xr [expr {$c4 + 0.1}]
-pin LNB metal2 [expr {$xr - 0.3}] [expr {-$c4 - 0.1}] $xr [expr {-$c4 + 0.1}]
-pin D metal2 [expr {$xr - 0.3}] [expr {$n2 - 0.1}] $xr [expr {$n2 + 0.1}]
+pin LP metal2 [expr {$xright - 0.3}] [expr {$c0 - 0.1}] $xright [expr {$c0 + 0.1}]
+pin LN metal2 [expr {$xright - 0.3}] [expr {-$c0 - 0.1}] $xright [expr {-$c0 + 0.1}]
+pin LPB metal2 [expr {$xright - 0.3}] [expr {$c4 - 0.1}] $xright [expr {$c4 + 0.1}]
+pin LNB metal2 [expr {$xright - 0.3}] [expr {-$c4 - 0.1}] $xright [expr {-$c4 + 0.1}]
+pin D metal2 [expr {$xright - 0.3}] [expr {$n2 - 0.1}] $xright [expr {$n2 + 0.1}]
 pin VDD metal3 [expr {$xvdd - 0.2}] -0.5 [expr {$xvdd + 0.2}] 0.5
 pin VSS metal3 [expr {$xvss - 0.2}] -0.5 [expr {$xvss + 0.2}] 0.5
 
