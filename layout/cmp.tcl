@@ -1,0 +1,289 @@
+load cmp -silent
+snap internal
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.26}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+# the wide enclosure runs along each metal's own direction (h or v)
+proc via {cut x y {lowerdir ""} {upperdir ""}} {
+    if {$cut eq "via1"} {
+        lassign {metal1 metal2 v h} lower upper lowerdefault upperdefault
+    } else {
+        lassign {metal2 metal3 h v} lower upper lowerdefault upperdefault
+    }
+    if {$lowerdir eq ""} {set lowerdir $lowerdefault}
+    if {$upperdir eq ""} {set upperdir $upperdefault}
+    foreach layer [list $lower $upper] dir [list $lowerdir $upperdir] {
+        set short [expr {$layer eq "metal1" ? 0.105 : 0.1}]
+        if {$dir eq "v"} {
+            rect $layer [expr {$x - $short}] [expr {$y - 0.145}] [expr {$x + $short}] [expr {$y + 0.145}]
+        } else {
+            rect $layer [expr {$x - 0.145}] [expr {$y - $short}] [expr {$x + 0.145}] [expr {$y + $short}]
+        }
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# place a kit transistor by its diffusion: centre x, bottom y, gate pads on one side
+# the offsets follow the generator, which draws 0.34 um of diffusion beyond the outer gates,
+# 0.38 um between fingers and its gate pads 0.37 um past the diffusion
+proc device {name type w l nf xc ybottom pads} {
+    global strip gate
+    set width [expr {0.68 + $nf * $l + ($nf - 1) * 0.38}]
+    set left [expr {$xc - $width / 2}]
+    set well [expr {$type eq "pmos" ? 0.31 : 0}]
+    if {$pads eq "bottom"} {
+        set below 0.37
+        set options {topc 0 botc 1}
+    } else {
+        set below [expr {max($well, 0.18)}]
+        set options {topc 1 botc 0}
+    }
+    box [expr {$left - $well}] [expr {$ybottom - $below}] [expr {$left - $well}] [expr {$ybottom - $below}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 \
+        viasrc 0 viadrn 0 viagate 0 {*}$options
+    set pitch [expr {$l + 0.38}]
+    set strip($name) {}
+    set gate($name) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strip($name) [expr {$left + 0.15 + $k * $pitch}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gate($name) [expr {$left + 0.34 + $l / 2 + $k * $pitch}]
+    }
+}
+
+proc sx {name k} {
+    global strip
+    return [lindex $strip($name) $k]
+}
+
+proc gx {name k} {
+    global gate
+    return [lindex $gate($name) $k]
+}
+
+# rows and tracks
+set xleft -7.48
+set xright 7.48
+set yd 1.95
+set ybusp 0.78
+set ybusn 1.2
+set ytail [expr {$yd + 1.94}]
+set ybarp 4.25
+set ybarn 4.7
+set yrise 5.2
+set c1 {5.7 6.12 6.54}
+lassign $c1 c1cpb c1cnb c1out
+set yd2 7.0
+set t1 [expr {$yd2 + 0.75}]
+set t2 [expr {$t1 + 0.42}]
+set t3 [expr {$t2 + 0.42}]
+set t4 [expr {$t3 + 0.42}]
+set t5 [expr {$t4 + 0.42}]
+set yp 9.7
+set t6 9.92
+set t7 [expr {$yp + 0.75}]
+set c3 {11.25 11.67 12.09 12.51}
+lassign $c3 c3cnb c3clk c3cpb c3out
+set yvdd 13.08
+set ytop 13.52
+
+# supply rails and ties
+rect psd [expr {$xleft + 0.25}] 0.05 [expr {$xright - 0.25}] 0.35
+rect psc [expr {$xleft + 0.32}] 0.12 [expr {$xright - 0.32}] 0.28
+rect metal1 $xleft 0 $xright 0.4
+rect nwell [expr {-7.265}] [expr {$yp - 0.31}] 7.265 $ytop
+rect nsd -7.0 [expr {$yvdd - 0.15}] 7.0 [expr {$yvdd + 0.15}]
+rect nsc -6.93 [expr {$yvdd - 0.08}] 6.93 [expr {$yvdd + 0.08}]
+rect metal1 $xleft [expr {$yvdd - 0.2}] $xright [expr {$yvdd + 0.2}]
+
+# input pair, ABBA with dummies
+set pair {m1a -3.24 inp m2a -1.08 inn m2b 1.08 inn m1b 3.24 inp}
+foreach {name xc bus} $pair {
+    device $name nmos 1.5 0.4 2 $xc $yd bottom
+    rect metal1 [expr {$xc - 0.57}] [expr {$yd - 0.3}] [expr {$xc + 0.57}] [expr {$yd - 0.14}]
+    set ybus [expr {$bus eq "inp" ? $ybusp : $ybusn}]
+    vwire metal1 $xc [expr {$ybus - 0.145}] [expr {$yd - 0.14}]
+    via via1 $xc $ybus
+    foreach k {0 2} {
+        vwire metal1 [sx $name $k] [expr {$yd + 0.07}] $ytail
+    }
+    via via1 $xc [expr {$yd + 1.15}] v v
+}
+hwire metal2 $ybusp -3.39 3.39
+hwire metal2 $ybusn -3.39 3.39
+via via2 -0.6 $ybusp
+via via2 0.6 $ybusn
+vwire metal3 -0.6 0 [expr {$ybusp + 0.145}] 0.2
+vwire metal3 0.6 0 [expr {$ybusn + 0.145}] 0.2
+
+foreach {name xc} {dummyl -5.01 dummyr 5.01} {
+    device $name nmos 1.5 0.4 1 $xc $yd bottom
+    rect metal1 [expr {$xc - 0.52}] 0.2 [expr {$xc + 0.52}] [expr {$yd + 1.43}]
+}
+
+# tail
+device m3 nmos 0.5 0.4 1 -6.39 [expr {$yd + 1.0}] bottom
+rect metal1 [expr {[sx m3 1] - 0.13}] [expr {$yd + 1.07}] -5.53 [expr {$yd + 1.43}]
+vwire metal1 [sx m3 0] [expr {$yd + 1.07}] $ytail
+rect metal1 [expr {[sx m3 0] - 0.13}] [expr {$ytail - 0.28}] 4.15 $ytail
+set yclk [expr {$yd + 0.78}]
+via via1 [gx m3 0] $yclk h h
+rect metal1 -6.8 [expr {$yclk - 0.105}] -6.21 [expr {$yclk + 0.105}]
+hwire metal2 $yclk [gx m3 0] -7.48
+via via2 -7.38 $yclk v v
+vwire metal3 -7.38 $yclk [expr {$c3clk + 0.145}] 0.2
+via via2 -7.38 $c3clk v v
+
+# midp and midn bars
+foreach {x top} {-3.24 5.345 3.24 4.395 -1.08 4.845 1.08 4.845} {
+    vwire metal2 $x [expr {$yd + 1.15}] $top 0.2
+}
+hwire metal3 $ybarp -3.39 3.39
+hwire metal3 $ybarn -3.39 3.39
+via via2 -3.24 $ybarp v h
+via via2 3.24 $ybarp v h
+via via2 -1.08 $ybarn v h
+via via2 1.08 $ybarn v h
+via via2 -3.24 $yrise v v
+vwire metal3 -3.24 $yrise $t2 0.2
+vwire metal3 3.24 $ybarn $t2 0.2
+via via2 -3.24 $t2
+via via2 3.24 $t2
+
+# latch, reset and output stages, mirrored
+foreach side {-1 1} {
+    set p [expr {$side < 0 ? "p" : "n"}]
+    set c1own [expr {$side < 0 ? $c1cpb : $c1cnb}]
+    set c1other [expr {$side < 0 ? $c1cnb : $c1cpb}]
+    set c3own [expr {$side < 0 ? $c3cpb : $c3cnb}]
+    set c3other [expr {$side < 0 ? $c3cnb : $c3cpb}]
+
+    # latch pair
+    device ln$p nmos 1 0.13 1 [expr {$side * 0.8}] $yd2 bottom
+    device lp$p pmos 1 0.13 1 [expr {$side * 0.8}] $yp top
+    set inner [expr {$side * 0.545}]
+    set outer [expr {$side * 1.055}]
+    vwire metal1 $inner [expr {$yd2 + 0.07}] [expr {$yp + 0.93}]
+    vwire metal1 $outer [expr {$yd2 + 0.07}] [expr {$t2 + 0.145}]
+    via via1 $outer $t2
+    via via1 $outer $t7
+    via via1 $inner $t3
+    vwire metal1 [expr {$side * 0.8}] [expr {$c1other - 0.145}] [expr {$yd2 - 0.14}]
+    via via1 [expr {$side * 0.8}] $c1other
+    vwire metal1 [expr {$side * 0.8}] [expr {$yp + 1.14}] [expr {$c3other + 0.145}]
+    via via1 [expr {$side * 0.8}] $c3other
+
+    # reset devices
+    device rs$p pmos 0.5 0.13 1 [expr {$side * 2.0}] [expr {$yp + 0.5}] top
+    device rm$p pmos 0.5 0.13 1 [expr {$side * 3.7}] [expr {$yp + 0.5}] top
+    foreach {x y} [list [expr {$side * 1.745}] $t3 [expr {$side * 3.445}] $t2] {
+        vwire metal1 $x [expr {$y - 0.145}] [expr {$yp + 0.93}]
+        via via1 $x $y
+    }
+    foreach x [list [expr {$side * 2.255}] [expr {$side * 3.955}]] {
+        via via1 $x $t7
+    }
+    foreach x [list [expr {$side * 2.0}] [expr {$side * 3.7}]] {
+        vwire metal1 $x [expr {$yp + 1.14}] [expr {$c3clk + 0.145}]
+        via via1 $x $c3clk
+    }
+    hwire metal2 $t2 [expr {$side * 3.595}] [expr {$side * 0.905}]
+    hwire metal2 $t3 [expr {$side * 1.895}] [expr {$side * 0.395}]
+
+    # output inverter
+    device on$p nmos 1 0.13 2 [expr {$side * 5.2}] $yd2 bottom
+    device op$p pmos 1 0.13 2 [expr {$side * 5.2}] $yp top
+    vwire metal1 [expr {$side * 5.2}] [expr {$yd2 + 0.07}] [expr {$yp + 0.93}]
+    foreach x [list [expr {$side * 4.69}] [expr {$side * 5.71}]] {
+        via via1 $x $t1
+        via via1 $x $t7
+    }
+    rect metal1 [expr {$side * 4.815}] [expr {$yd2 - 0.3}] [expr {$side * 5.585}] [expr {$yd2 - 0.14}]
+    vwire metal1 [expr {$side * 5.2}] [expr {$c1own - 0.145}] [expr {$yd2 - 0.14}]
+    via via1 [expr {$side * 5.2}] $c1own
+    rect metal1 [expr {$side * 4.815}] [expr {$yp + 1.14}] [expr {$side * 5.585}] [expr {$yp + 1.3}]
+    vwire metal1 [expr {$side * 5.2}] [expr {$yp + 1.14}] [expr {$c3own + 0.145}]
+    via via1 [expr {$side * 5.2}] $c3own
+    via via1 [expr {$side * 5.2}] $t4
+    hwire metal2 $t4 [expr {$side * 6.1}] [expr {$side * 5.05}]
+    via via2 [expr {$side * 5.95}] $t4
+
+    # cross-coupled gate tracks
+    via via2 [expr {$side * 1.4}] $c1own
+    via via2 [expr {$side * 1.4}] $t3
+    via via2 [expr {$side * 1.4}] $c3own
+    vwire metal3 [expr {$side * 1.4}] [expr {$c1own - 0.145}] [expr {$c3own + 0.145}] 0.2
+
+    # nor input
+    device nn$p nmos 0.5 0.13 1 [expr {$side * 6.55}] [expr {$yd2 + 0.5}] bottom
+    device np$p pmos 1 0.13 1 [expr {$side * 6.55}] $yp top
+    vwire metal1 [expr {$side * 6.55}] [expr {$c1out - 0.145}] [expr {$yd2 + 0.36}]
+    via via1 [expr {$side * 6.55}] $c1out
+    vwire metal1 [expr {$side * 6.55}] [expr {$yp + 1.14}] [expr {$c3out + 0.145}]
+    via via1 [expr {$side * 6.55}] $c3out
+    via via2 [expr {$side * 5.95}] $c1out
+    via via2 [expr {$side * 5.95}] $c3out
+    hwire metal2 $c1out [expr {$side * 6.7}] [expr {$side * 5.8}]
+    hwire metal2 $c3out [expr {$side * 6.7}] [expr {$side * 5.8}]
+    vwire metal3 [expr {$side * 5.95}] [expr {$c1out - 0.145}] $ytop 0.2
+    via via1 [expr {$side * 6.295}] $t1
+}
+
+# nor outputs: idle on the outer strips, series between the pmos
+vwire metal1 -6.805 [expr {$yd2 + 0.57}] [expr {$t5 + 0.145}]
+via via1 -6.805 $t5
+via via1 -6.805 $t6
+via via1 -6.295 $t7
+vwire metal1 6.805 [expr {$yd2 + 0.57}] [expr {$yp + 0.93}]
+via via1 6.805 $t5
+via via1 6.295 $t6
+hwire metal2 $t5 -6.955 6.955
+hwire metal2 $t6 -6.955 6.445
+via via2 0 $t5
+vwire metal3 0 [expr {$t5 - 0.145}] $ytop 0.2
+
+# gate tracks and supply tracks
+hwire metal2 $c1cpb -5.35 0.95
+hwire metal2 $c1cnb -0.95 5.35
+hwire metal2 $c3cpb -5.35 0.95
+hwire metal2 $c3cnb -0.95 5.35
+hwire metal2 $c3clk -7.48 7.48
+hwire metal2 $t1 -7.48 7.48
+hwire metal2 $t7 -7.48 7.48
+foreach x {-7.35 7.35} {
+    vwire metal1 $x 0.2 [expr {$t1 + 0.145}]
+    via via1 $x $t1 v v
+    vwire metal1 $x [expr {$t7 - 0.145}] $yvdd
+    via via1 $x $t7 v v
+}
+
+# ports
+proc pin {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin INP metal3 -0.7 0 -0.5 0.2
+pin INN metal3 0.5 0 0.7 0.2
+pin CLKC metal3 -7.48 [expr {$yclk + 0.5}] -7.28 [expr {$yclk + 0.7}]
+pin CP metal3 -6.05 [expr {$ytop - 0.2}] -5.85 $ytop
+pin CN metal3 5.85 [expr {$ytop - 0.2}] 6.05 $ytop
+pin IDLE metal3 -0.1 [expr {$ytop - 0.2}] 0.1 $ytop
+pin VDD metal1 -1 [expr {$yvdd - 0.2}] 1 [expr {$yvdd + 0.2}]
+pin VSS metal1 -1 0 1 0.4
+
+gds write cmp
+quit -noprompt
