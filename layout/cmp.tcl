@@ -84,21 +84,21 @@ set ytail [expr {$yd + 1.94}]
 set ybarp 4.25
 set ybarn 4.7
 set yrise 5.2
-set c1 {5.7 6.12 6.54}
-lassign $c1 c1cpb c1cnb c1out
-set yd2 7.0
+set c1 {5.7 6.12 6.54 6.96 7.38}
+lassign $c1 c1vss c1cpb c1cnb c1shield c1out
+set yd2 [expr {$c1out + 0.46}]
 set t1 [expr {$yd2 + 0.75}]
 set t2 [expr {$t1 + 0.42}]
 set t3 [expr {$t2 + 0.42}]
 set t4 [expr {$t3 + 0.42}]
 set t5 [expr {$t4 + 0.42}]
-set yp 9.7
-set t6 9.92
+set yp [expr {$t5 + 0.27}]
+set t6 [expr {$t5 + 0.49}]
 set t7 [expr {$yp + 0.75}]
-set c3 {11.25 11.67 12.09 12.51}
-lassign $c3 c3cnb c3clk c3cpb c3out
-set yvdd 13.08
-set ytop 13.52
+set c3 [lmap k {0 1 2 3 4} {expr {$yp + 1.55 + $k * 0.42}}]
+lassign $c3 c3clk c3cpb c3cnb c3shield c3out
+set yvdd [expr {$c3out + 0.57}]
+set ytop [expr {$yvdd + 0.44}]
 
 # supply rails and ties
 rect psd [expr {$xleft + 0.25}] 0.05 [expr {$xright - 0.25}] 0.35
@@ -144,8 +144,9 @@ via via1 [gx m3 0] $yclk h h
 rect metal1 -6.8 [expr {$yclk - 0.105}] -6.21 [expr {$yclk + 0.105}]
 hwire metal2 $yclk [gx m3 0] -7.48
 via via2 -7.38 $yclk v v
-vwire metal3 -7.38 $yclk [expr {$c3clk + 0.145}] 0.2
+vwire metal3 -7.38 $yclk [expr {$c3shield + 0.145}] 0.2
 via via2 -7.38 $c3clk v v
+via via2 -7.38 $c3shield v v
 
 # midp and midn bars
 foreach {x top} {-3.24 5.345 3.24 4.395 -1.08 4.845 1.08 4.845} {
@@ -261,10 +262,15 @@ hwire metal2 $c1cnb -0.95 5.35
 hwire metal2 $c3cpb -5.35 0.95
 hwire metal2 $c3cnb -0.95 5.35
 hwire metal2 $c3clk -7.48 7.48
+hwire metal2 $c3shield -7.48 7.48
+hwire metal2 $c1vss -7.48 7.48
+hwire metal2 $c1shield -7.48 7.48
 hwire metal2 $t1 -7.48 7.48
 hwire metal2 $t7 -7.48 7.48
 foreach x {-7.35 7.35} {
     vwire metal1 $x 0.2 [expr {$t1 + 0.145}]
+    via via1 $x $c1vss v v
+    via via1 $x $c1shield v v
     via via1 $x $t1 v v
     vwire metal1 $x [expr {$t7 - 0.145}] $yvdd
     via via1 $x $t7 v v
