@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout sim sampler crossings unit signoff test clean
+.PHONY: all netlist layout layout-plots sim sampler crossings unit signoff test clean
 
 all: netlist
 
@@ -31,6 +31,13 @@ build/gds/%.gds: layout/%.tcl
 	@test -s build/gds/$*/$*.gds || { cat build/gds/$*/magic.log; echo "magic wrote no GDS for $*"; exit 1; }
 	@! grep -E '^(Error|Tcl error)|error while' build/gds/$*/magic.log || { echo "magic reported errors for $*"; exit 1; }
 	mv build/gds/$*/$*.gds $@
+
+# pictures of the drawn cells for the documents, outside CI
+PYTHON_EXE ?= python3
+layout-plots: layout
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$cell.gds $$cell doc/plots/$${cell}_layout.png; \
+	done
 
 xschem/cdac.sch xschem/cdac.sym &: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py xschem

@@ -76,26 +76,21 @@ cwtopn topn VSS 6f
 cwsamp samp VSS 15f
 cwsampb sampb VSS 15f
 
-* wire loads: comparator
-cwcp cp VSS 15f
-cwcn cn VSS 15f
-cwidle idle VSS 12f
+* wire loads: comparator, whose outputs hop to the slice column's buses
+cwcp cp VSS 2f
+cwcn cn VSS 2f
+cwidle idle VSS 2f
 cwclkc clkc VSS 8f
 
 * wire loads: slice
-cwwait wait VSS 15f
-cwrst rst VSS 20f
+* the slices abut in one column, so the buses and the enable chain are in their drawn cell
+* and only the runs to the head are left here
+cwwait wait VSS 3f
+cwrst rst VSS 3f
 cwstart start VSS 2f
-cweno9 eno9 VSS 2f
-cweno8 eno8 VSS 2f
-cweno7 eno7 VSS 2f
-cweno6 eno6 VSS 2f
-cweno5 eno5 VSS 2f
-cweno4 eno4 VSS 2f
-cweno3 eno3 VSS 2f
-cweno2 eno2 VSS 2f
-cweno1 eno1 VSS 2f
 cweno0 eno0 VSS 4f
+
+* wire loads: slice outputs to the pins and the drivers
 cwd9 D9 VSS 10f
 cwd8 D8 VSS 10f
 cwd7 D7 VSS 10f
