@@ -29,17 +29,17 @@ csamp samp 0 60f
 csampb sampb 0 60f
 cdone done 0 5f
 
+* the slices' buses are in their drawn cell, so cp and cn carry only the hop from the comparator
 xcmp topp topn clkc cp cn idle vdd 0 cmp
-ccp cp 0 10f
-ccn cn 0 10f
+ccp cp 0 2f
+ccn cn 0 2f
 
 * slices 9 and 8
 xs9 cp cn idle start eno9 rst wait lp9 ln9 lpb9 lnb9 d9 vdd 0 slice
 xs8 cp cn idle eno9 eno8 rst wait lp8 ln8 lpb8 lnb8 d8 vdd 0 slice
-ceno8 eno8 0 2f
 cd9 d9 0 23f
 cd8 d8 0 23f
-cwait wait 0 20f
+cwait wait 0 3f
 
 * slices 7 to 0 never arm and stand in as the load on cp, cn, wait and rst
 xs7 cp cn idle 0 eno7 rst wait lp7 ln7 lpb7 lnb7 d7 vdd 0 slice
