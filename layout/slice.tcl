@@ -97,8 +97,9 @@ set n1 4.95
 set n2 5.36
 set n3 5.77
 set vss 6.3
+set xtrack 6.395
 set xleft 0.1
-set xright 18.35
+set xright 22.85
 
 # columns
 set x1 1.15
@@ -107,20 +108,21 @@ set x3 3.95
 set x4 5.25
 set x5 6.55
 set x6 7.85
-set x7 10.4
-set x8 11.7
-set x9 13.1
-set x10 14.7
-set x11 16.25
-set x12 17.55
+set x7 14.1
+set x8 15.4
+set x9 16.8
+set x10 18.25
+set x11 19.8
+set x12 20.95
+set x13 22.05
 
 # vertical metal3, with VDD between the comparator outputs as a shield
 set xvss 0.3
 set xrst 7.65
 set xwait 8.105
-set xcn 8.6
-set xvdd 9.15
-set xcp 9.7
+set xcn 9.8
+set xvdd 11.6
+set xcp 13.4
 
 # rails and ties
 foreach s {1 -1} {
@@ -132,7 +134,6 @@ rect nwell $xleft -2.6 $xright 2.6
 rect nsd [expr {$xleft + 0.3}] -0.15 [expr {$xright - 0.3}] 0.15
 
 # window logic, upper half
-fet M13 nmos 0.8 0.13 1 $x1 $yn b
 fet M12 pmos 0.15 0.5 1 [expr {$x1 + 0.215}] $yp t
 fet M15 nmos 0.4 0.13 1 $x2 $yn b
 fet M16 pmos 0.8 0.13 1 $x2 $yp t
@@ -144,11 +145,10 @@ fet M21 nmos 0.6 0.13 1 $x5 $yn b
 fet M22 pmos 1.2 0.13 1 $x5 $yp t
 fet M41 nmos 1.0 0.13 1 $x6 $yn b
 fet M11 pmos 0.5 0.13 1 $x6 $yp t
-fet M42 nmos 0.3 0.13 1 $x12 $yn b
-fet M43 pmos 0.6 0.13 1 $x12 $yp t
+fet M42 nmos 0.3 0.13 1 $x13 $yn b
+fet M43 pmos 0.6 0.13 1 $x13 $yp t
 
 # arming latch, lower half
-fet M14 nmos 0.8 0.13 1 $x1 -$yn t
 fet M1 nmos 0.6 0.13 1 $x2 -$yn t
 fet M4 pmos 0.6 0.13 1 $x2 -$yp b
 fet M2 nmos 0.6 0.13 1 $x3 -$yn t
@@ -161,18 +161,19 @@ fet M7 nmos 0.3 0.13 1 $x6 -$yn t
 fet M9 pmos 1.5 0.13 1 $x6 -$yp b
 
 # transmission gates and DAC latch, P half above and N half below as mirror images
-foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M35 M37 M38 M40 M39}} {
-    lassign $names tgn tgp hold load pair_n half_n half_p keep_n keep_p
+foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33 M13} {M26 M27 M28 M36 M35 M37 M38 M40 M39 M14}} {
+    lassign $names tgn tgp hold load pair_n half_n half_p keep_n keep_p pull
     if {$s > 0} {set nside b; set pside t} else {set nside t; set pside b}
     fet $tgn nmos 0.5 0.25 1 $x7 [expr {$s * $yn}] $nside
     fet $tgp pmos 1.5 0.13 1 [expr {$x7 + 0.06}] [expr {$s * $yp}] $pside
     fet $hold nmos 0.3 0.13 1 $x8 [expr {$s * $yn}] $nside
-    fet $load pmos 0.5 0.13 1 $x8 [expr {$s * $yp}] $pside
+    fet $load pmos 0.5 0.13 1 $x9 [expr {$s * $yp}] $pside
     fet $pair_n nmos 0.75 0.18 2 $x9 [expr {$s * $yn}] $nside
-    fet $half_n nmos 0.3 0.13 1 [expr {$x10 - 0.255}] [expr {$s * $yn}] $nside
-    fet $half_p pmos 1.25 0.13 2 $x10 [expr {$s * $yp}] $pside
-    fet $keep_n nmos 0.15 0.26 1 $x11 [expr {$s * $yn}] $nside
-    fet $keep_p pmos 0.15 0.4 1 [expr {$x11 + 0.07}] [expr {$s * $yp}] $pside
+    fet $keep_n nmos 0.15 0.26 1 $x10 [expr {$s * $yn}] $nside
+    fet $keep_p pmos 0.15 0.4 1 [expr {$x10 + 0.07}] [expr {$s * $yp}] $pside
+    fet $half_n nmos 0.3 0.13 1 [expr {$x11 - 0.255}] [expr {$s * $yn}] $nside
+    fet $half_p pmos 1.25 0.13 2 $x11 [expr {$s * $yp}] $pside
+    fet $pull nmos 0.8 0.13 1 $x12 [expr {$s * $yn}] $nside
 
     set nfrom [expr {$s * $nstart}]
     set pfrom [expr {$s * $pstart}]
@@ -181,75 +182,76 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33} {M26 M27 M28 M36 M
     # input pair gates, fingers joined
     rect metal1 [expr {$x9 - 0.41}] [expr {$s * $yn - 0.08}] [expr {$x9 + 0.41}] [expr {$s * $yn + 0.08}]
     gate $x9 [expr {$s * $yn}] [expr {$s * $c3}]
-    rect metal1 [expr {$x10 - 0.385}] [expr {$s * $yp - 0.08}] [expr {$x10 + 0.385}] [expr {$s * $yp + 0.08}]
+    rect metal1 [expr {$x11 - 0.385}] [expr {$s * $yp - 0.08}] [expr {$x11 + 0.385}] [expr {$s * $yp + 0.08}]
 
     # channel
     gate $x7 [expr {$s * $yn}] [expr {$s * $c2}]
     gate [expr {$x7 + 0.06}] [expr {$s * $yp}] [expr {$s * $c1}]
     gate $x8 [expr {$s * $yn}] [expr {$s * $c1}]
-    gate $x8 [expr {$s * $yp}] [expr {$s * $c0}]
-    pair [expr {$x10 - 0.255}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c0}]
-    pair [expr {$x11 + 0.04}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c4}]
-    hwire metal2 [expr {$x7 + 0.315}] $x9 [expr {$s * $c3}]
+    gate $x9 [expr {$s * $yp}] [expr {$s * $c0}]
+    pair [expr {$x10 + 0.04}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c4}]
+    pair [expr {$x11 - 0.255}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c0}]
+    hwire metal2 [expr {$x8 - 0.255}] $x9 [expr {$s * $c3}]
 
     # nmos row
-    tap [expr {$x7 - 0.315}] $nfrom [expr {$s * $n2}]
-    stack [expr {$x7 + 0.315}] [expr {$s * $n3}]
-    strip [expr {$x7 + 0.315}] $nfrom [expr {$s * ($n3 + 0.145)}]
-    strip [expr {$x8 - 0.255}] $nfrom [expr {$s * ($nstart + 0.26)}]
+    tap [expr {$x7 - 0.315}] $nfrom [expr {$s * $n1}]
+    strip [expr {$x7 + 0.315}] $nfrom [expr {$s * ($nstart + 0.26)}]
+    stack [expr {$x8 - 0.255}] [expr {$s * $n1}]
+    strip [expr {$x8 - 0.255}] $nfrom [expr {$s * ($n1 + 0.145)}]
     bridge [expr {$x7 + 0.315}] [expr {$x8 - 0.255}] [expr {$s * ($nstart + 0.13)}]
     strip [expr {$x8 + 0.255}] $nfrom $rail
     strip [expr {$x9 - 0.56}] $nfrom $rail
     tap $x9 $nfrom [expr {$s * $n1}]
     strip [expr {$x9 + 0.56}] $nfrom $rail
-    stack [expr {$x10 - 0.51}] [expr {$s * $n3}]
-    strip [expr {$x10 - 0.51}] $nfrom [expr {$s * ($n3 + 0.145)}]
-    strip $x10 $nfrom $rail
-    tap [expr {$x11 - 0.35}] $nfrom [expr {$s * $n1}]
-    strip [expr {$x11 + 0.35}] $nfrom $rail
-    hwire metal2 $x9 [expr {$x11 - 0.35}] [expr {$s * $n1}]
+    tap [expr {$x10 - 0.35}] $nfrom [expr {$s * $n1}]
+    strip [expr {$x10 + 0.35}] $nfrom $rail
+    hwire metal2 $x9 [expr {$x10 - 0.35}] [expr {$s * $n1}]
+    strip [expr {$x11 - 0.51}] $nfrom $rail
+    stack $x11 [expr {$s * $n1}]
+    strip $x11 $nfrom [expr {$s * ($n1 + 0.145)}]
+    gate $x12 [expr {$s * $yn}] [expr {$s * $c4}]
+    strip [expr {$x12 - 0.255}] $nfrom $rail
+    stack [expr {$x12 + 0.255}] [expr {$s * $n3}]
+    strip [expr {$x12 + 0.255}] $nfrom [expr {$s * ($n3 + 0.145)}]
 
     # pmos row
     tap [expr {$x7 - 0.195}] $pfrom [expr {$s * $p2}]
-    stack [expr {$x7 + 0.315}] [expr {$s * $p3}]
-    strip [expr {$x7 + 0.315}] $pfrom [expr {$s * ($p3 - 0.145)}]
-    tap [expr {$x8 - 0.255}] $pfrom [expr {$s * $p1}]
-    strip [expr {$x8 + 0.255}] $pfrom 0
-    stack [expr {$x10 - 0.51}] [expr {$s * $p2}]
-    strip [expr {$x10 - 0.51}] $pfrom [expr {$s * ($p2 - 0.145)}]
-    strip $x10 $pfrom 0
-    tap [expr {$x10 + 0.51}] $pfrom [expr {$s * $p2}]
-    hwire metal2 [expr {$x10 - 0.51}] [expr {$x10 + 0.51}] [expr {$s * $p2}]
-    tap [expr {$x11 - 0.35}] $pfrom [expr {$s * $p1}]
-    strip [expr {$x11 + 0.49}] $pfrom 0
-    hwire metal2 [expr {$x8 - 0.255}] [expr {$x11 - 0.35}] [expr {$s * $p1}]
+    tap [expr {$x7 + 0.315}] $pfrom [expr {$s * $p3}]
+    hwire metal2 [expr {$x7 + 0.315}] [expr {$x8 - 0.255}] [expr {$s * $p3}]
+    strip [expr {$x9 - 0.255}] $pfrom 0
+    tap [expr {$x9 + 0.255}] $pfrom [expr {$s * $p3}]
+    tap [expr {$x10 - 0.35}] $pfrom [expr {$s * $p3}]
+    strip [expr {$x10 + 0.49}] $pfrom 0
+    hwire metal2 [expr {$x9 + 0.255}] [expr {$x10 - 0.35}] [expr {$s * $p3}]
+    strip [expr {$x11 - 0.51}] $pfrom 0
+    stack $x11 [expr {$s * $p3}]
+    strip $x11 $pfrom [expr {$s * ($p3 - 0.145)}]
+    strip [expr {$x11 + 0.51}] $pfrom 0
 
     # latch node, its complement and the input to metal3
-    vwire metal3 [expr {$x7 + 0.315}] [expr {$s * $p3}] [expr {$s * $n3}]
-    via via2 [expr {$x7 + 0.315}] [expr {$s * $c3}]
-    vwire metal3 [expr {$x10 - 0.51}] [expr {$s * $p2}] [expr {$s * $n3}]
-    via via2 [expr {$x10 - 0.51}] [expr {$s * $c4}]
-    vwire metal3 [expr {$x11 - 0.35}] [expr {$s * $p1}] [expr {$s * $n1}]
-    via via2 [expr {$x11 - 0.35}] [expr {$s * $p1}]
-    via via2 [expr {$x11 - 0.35}] [expr {$s * $n1}]
-    via via2 [expr {$x11 - 0.35}] [expr {$s * $c0}]
+    vwire metal3 [expr {$x8 - 0.255}] [expr {$s * $p3}] [expr {$s * $n1}]
+    via via2 [expr {$x8 - 0.255}] [expr {$s * $p3}]
+    via via2 [expr {$x8 - 0.255}] [expr {$s * $c3}]
+    vwire metal3 $x11 [expr {$s * $p3}] [expr {$s * $n1}]
+    via via2 $x11 [expr {$s * $c4}]
+    vwire metal3 [expr {$x10 - 0.35}] [expr {$s * $p3}] [expr {$s * $n1}]
+    via via2 [expr {$x10 - 0.35}] [expr {$s * $p3}]
+    via via2 [expr {$x10 - 0.35}] [expr {$s * $n1}]
+    via via2 [expr {$x10 - 0.35}] [expr {$s * $c0}]
 
     # outputs at the right edge
-    hwire metal2 [expr {$x10 - 0.255}] [expr {$xright - 0.145}] [expr {$s * $c0}]
-    hwire metal2 $x1 [expr {$xright - 0.145}] [expr {$s * $c4}]
+    hwire metal2 [expr {$x10 - 0.35}] [expr {$xright - 0.145}] [expr {$s * $c0}]
+    hwire metal2 [expr {$x10 + 0.04}] [expr {$xright - 0.145}] [expr {$s * $c4}]
 
     # comparator output taps
     if {$s > 0} {set xbus $xcp} else {set xbus $xcn}
-    hwire metal2 [expr {$xbus - 0.1}] [expr {$x7 - 0.315}] [expr {$s * $n2}]
+    hwire metal2 [expr {$xbus - 0.1}] [expr {$x7 - 0.315}] [expr {$s * $n1}]
     hwire metal2 $xbus [expr {$x7 - 0.195}] [expr {$s * $p2}]
-    via via2 $xbus [expr {$s * $n2}]
+    via via2 $xbus [expr {$s * $n1}]
     via via2 $xbus [expr {$s * $p2}]
 }
 
 # window logic nmos row
-stack [expr {$x1 - 0.255}] $n3
-strip [expr {$x1 - 0.255}] $nstart [expr {$n3 + 0.145}]
-strip [expr {$x1 + 0.255}] $nstart $vss
 stack [expr {$x2 - 0.255}] $n3
 strip [expr {$x2 - 0.255}] $nstart [expr {$n3 + 0.145}]
 strip [expr {$x2 + 0.255}] $nstart $vss
@@ -265,10 +267,10 @@ strip [expr {$x5 + 0.255}] $nstart [expr {$n3 + 0.145}]
 strip [expr {$x6 - 0.255}] $nstart $vss
 stack [expr {$x6 + 0.255}] $n1
 strip [expr {$x6 + 0.255}] $nstart [expr {$n1 + 0.145}]
-stack [expr {$x12 - 0.255}] $n2
-strip [expr {$x12 - 0.255}] $nstart [expr {$n2 + 0.145}]
-strip [expr {$x12 + 0.255}] $nstart $vss
-hwire metal2 [expr {$x12 - 0.255}] [expr {$xright - 0.145}] $n2
+stack [expr {$x13 - 0.255}] $n2
+strip [expr {$x13 - 0.255}] $nstart [expr {$n2 + 0.145}]
+strip [expr {$x13 + 0.255}] $nstart $vss
+hwire metal2 [expr {$x13 - 0.255}] [expr {$xright - 0.145}] $n2
 
 # window logic pmos row
 tap [expr {$x1 - 0.255}] $pstart $p1
@@ -288,12 +290,11 @@ strip [expr {$x5 + 0.255}] $pstart [expr {$p3 - 0.145}]
 tap [expr {$x6 - 0.255}] $pstart $p1
 strip [expr {$x6 + 0.255}] $pstart 0
 hwire metal2 [expr {$x1 - 0.255}] [expr {$x6 - 0.255}] $p1
-stack [expr {$x12 - 0.255}] $p3
-strip [expr {$x12 - 0.255}] $pstart [expr {$p3 - 0.145}]
-strip [expr {$x12 + 0.255}] $pstart 0
+stack [expr {$x13 - 0.255}] $p3
+strip [expr {$x13 - 0.255}] $pstart [expr {$p3 - 0.145}]
+strip [expr {$x13 + 0.255}] $pstart 0
 
 # window logic channel
-gate $x1 $yn $c4
 gate [expr {$x1 + 0.215}] $yp $c0
 pair $x2 $yn $yp $c1
 pair $x3 $yn $yp $c1
@@ -301,23 +302,20 @@ pair $x4 $yn $yp $c0
 pair $x5 $yn $yp $c1
 gate $x6 $yn $c2
 gate $x6 $yp $c0
-pair $x12 $yn $yp $c0
+pair $x13 $yn $yp $c0
 
 # the code buffer loads LP only, so its gate wire is repeated on LN
-pair $x12 -$yn -$yp -$c0
+pair $x13 -$yn -$yp -$c0
 hwire metal2 [expr {$x1 + 0.215}] [expr {$x2 - 0.255}] $c0
 hwire metal2 [expr {$x1 - 0.255}] $x3 $c1
-hwire metal2 $x4 $x8 $c0
+hwire metal2 $x4 $x9 $c0
 hwire metal2 [expr {$x4 + 0.255}] $x8 $c1
 hwire metal2 [expr {$x5 + 0.255}] $x7 $c2
-hwire metal2 $x4 $x8 -$c0
+hwire metal2 $x4 $x9 -$c0
 hwire metal2 [expr {$x4 + 0.255}] $x8 -$c1
 hwire metal2 [expr {$x5 + 0.255}] $x7 -$c2
 
 # arming latch nmos row
-stack [expr {$x1 - 0.255}] -$n3
-strip [expr {$x1 - 0.255}] -$nstart [expr {-$n3 - 0.145}]
-strip [expr {$x1 + 0.255}] -$nstart -$vss
 tap [expr {$x2 - 0.255}] -$nstart -$n1
 strip [expr {$x2 + 0.255}] -$nstart [expr {-$nstart - 0.26}]
 strip [expr {$x3 - 0.255}] -$nstart [expr {-$nstart - 0.26}]
@@ -352,7 +350,6 @@ bridge [expr {$x5 + 0.255}] [expr {$x6 - 0.255}] [expr {-$pstart + 0.13}]
 strip [expr {$x6 + 0.255}] -$pstart 0
 
 # arming latch channel
-gate $x1 -$yn -$c4
 pair $x2 -$yp -$yn -$c1
 pair $x3 -$yp -$yn -$c2
 pair $x4 -$yp -$yn -$c0
@@ -364,7 +361,7 @@ hwire metal2 [expr {$x3 - 0.4}] [expr {$x3 + 0.4}] -$c2
 hwire metal2 [expr {$x6 - 0.5}] [expr {$x6 + 0.3}] -$c3
 
 # internal nodes on metal3
-vwire metal3 [expr {$x1 - 0.255}] -$n3 $n3
+vwire metal3 [expr {$x1 - 0.255}] $p1 $xtrack
 via via2 [expr {$x1 - 0.255}] $c1
 via via2 [expr {$x1 - 0.255}] $p1
 vwire metal3 [expr {$x4 + 0.255}] -$c1 $n3
@@ -378,7 +375,18 @@ via via2 [expr {$x5 - 0.255}] $c0
 via via2 [expr {$x5 - 0.255}] -$c0
 vwire metal3 [expr {$x4 - 0.255}] -$n1 -$p2
 via via2 [expr {$x4 - 0.255}] -$c3
-vwire metal3 [expr {$x12 - 0.255}] $p3 $n2
+vwire metal3 [expr {$x13 - 0.255}] $p3 $n2
+
+# domino node from the pulldowns, run over the VSS rail to keep it clear of the latch tracks
+vwire metal3 [expr {$x12 + 0.255}] -$n3 $xtrack
+hwire metal2 [expr {$x1 - 0.255}] [expr {$x12 + 0.255}] $xtrack
+via via2 [expr {$x1 - 0.255}] $xtrack
+via via2 [expr {$x12 + 0.255}] $xtrack
+
+# its mirror image over the other rail is tied to VSS, so both latch halves see the same track
+hwire metal2 [expr {$x1 - 0.255}] [expr {$x12 + 0.255}] -$xtrack
+via via1 [expr {$x1 - 0.255}] -$xtrack
+via via1 [expr {$x12 + 0.255}] -$xtrack
 
 # chain pins, one above the other
 set xchain [expr {$x2 - 0.255}]
