@@ -450,6 +450,10 @@ pin D metal2 [expr {$xright - 0.3}] [expr {$n2 - 0.1}] $xright [expr {$n2 + 0.1}
 pin VDD metal3 [expr {$xvdd - 0.2}] -0.5 [expr {$xvdd + 0.2}] 0.5
 pin VSS metal3 [expr {$xvss - 0.2}] -0.5 [expr {$xvss + 0.2}] 0.5
 
+# the arming node keeps its name under a layout fault, for the delay bench's probe
+box $x4 -$c0 $x4 -$c0
+label armed c metal1
+
 select top cell
 puts "slice box [box values]"
 drc check
