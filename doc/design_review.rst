@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. R1 to R12
 come from the first review of the architecture. R13 and R14 come from a second reading
 of the plan and the specification. R15 to R24 come from a review of the first cut (its
-netlists, benches, measurement code and documents), and R25 to R27 from the simulations
-that chose the integration setting. R26 adds a cell to the architecture and waits for the
+netlists, benches, measurement code and documents), R25 to R27 from the simulations
+that chose the integration setting, and R28 and R29 from the extraction of the drawn
+comparator and slice. R26 adds a cell to the architecture and waits for the
 same review as the plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -262,3 +263,25 @@ row says so and the item stands in ``signoff/pending``.
        ``doc/notes/integration-setting.rst``).
      - ``balance`` bench at every corner (row comparator_balance, margin at least 150 mV);
        ``ramp`` at ss_cold and ff_hot.
+   * - R28
+     - serious
+     - The first drawn comparator ran its CLKC track beside the cnb gate track, which gave
+       cnb 1.17 fF of coupling to the clock against 0.40 fF on cpb. The clock edge then
+       read as an offset of about 1 mV, and the delay bench's half-LSB decision went the
+       wrong way.
+     - Clock and cross-coupled gate tracks placed symmetrically, the gate tracks side by
+       side in both channels with a VSS or CLKC track outside each. Extracted wiring is
+       7.768 fF on cpb and 7.770 fF on cnb (``doc/notes/comparator-layout-offset.rst``).
+     - ``delay`` bench with the drawn comparator at every corner (``cmp`` and ``epistep``
+       configurations), whose half-LSB second decision fails on an offset near 1 mV;
+       ``offset`` bench.
+   * - R29
+     - serious
+     - The first drawn slice ran its latch outputs over the whole cell width, which put 4 to
+       6 fF of wire on LP, LN, LPB and LNB and slowed the logic delay at ss_cold from
+       222.7 ps on the schematic to 319 ps, over its 250 ps budget.
+     - Each DAC latch half drawn as one compact column beside the output edge, the X
+       pulldowns beside the latch and the keeper before the inverter. The same run gives
+       249.1 ps (``doc/notes/slice-wiring-delay.rst``).
+     - ``delay`` bench with the drawn slice at every corner (``slice`` and ``epistep``
+       configurations).
