@@ -42,7 +42,7 @@ layout-plots: layout
 xschem/cdac.sch xschem/cdac.sym &: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py xschem
 
-sim: netlist
+sim: netlist layout
 	$(PYTHON) -m epistep.sim --corner tt --out build/sim
 
 sampler: build/netlist/bootsw.spice
@@ -68,7 +68,7 @@ clean:
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := delay offset noise reference balance sampler bootstart wake
-crossings: netlist
+crossings: netlist layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
