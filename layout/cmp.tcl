@@ -35,7 +35,13 @@ proc via {cut x y {lowerdir ""} {upperdir ""}} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# place a kit transistor by its diffusion: centre x, bottom y, gate pads on one side
+proc contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# place a kit transistor by its diffusion: centre x, bottom y, gate pads on one side or none
 # the offsets follow the generator, which draws 0.34 um of diffusion beyond the outer gates,
 # 0.38 um between fingers and its gate pads 0.37 um past the diffusion
 proc device {name type w l nf xc ybottom pads} {
@@ -46,6 +52,9 @@ proc device {name type w l nf xc ybottom pads} {
     if {$pads eq "bottom"} {
         set below 0.37
         set options {topc 0 botc 1}
+    } elseif {$pads eq "none"} {
+        set below [expr {max($well, 0.18)}]
+        set options {topc 0 botc 0}
     } else {
         set below [expr {max($well, 0.18)}]
         set options {topc 1 botc 0}
@@ -81,11 +90,10 @@ set yd 1.95
 set ybusp 0.78
 set ybusn 1.2
 set ytail [expr {$yd + 1.94}]
-set ybarp 4.25
-set ybarn 4.7
-set yrise 5.2
-set c1 {5.7 6.12 6.54 6.96 7.38}
-lassign $c1 c1vss c1cpb c1cnb c1shield c1out
+set ybarp 4.15
+set ybarn 4.85
+set yrise 5.35
+set c1out 6.12
 set yd2 [expr {$c1out + 0.46}]
 set t1 [expr {$yd2 + 0.75}]
 set t2 [expr {$t1 + 0.42}]
@@ -95,8 +103,8 @@ set t5 [expr {$t4 + 0.42}]
 set yp [expr {$t5 + 0.27}]
 set t6 [expr {$t5 + 0.49}]
 set t7 [expr {$yp + 0.75}]
-set c3 [lmap k {0 1 2 3 4} {expr {$yp + 1.55 + $k * 0.42}}]
-lassign $c3 c3clk c3cpb c3cnb c3shield c3out
+set c3clk [expr {$yp + 1.55}]
+set c3out [expr {$c3clk + 0.42}]
 set yvdd [expr {$c3out + 0.57}]
 set ytop [expr {$yvdd + 0.44}]
 
@@ -144,12 +152,12 @@ via via1 [gx m3 0] $yclk h h
 rect metal1 -6.8 [expr {$yclk - 0.105}] -6.21 [expr {$yclk + 0.105}]
 hwire metal2 $yclk [gx m3 0] -7.48
 via via2 -7.38 $yclk v v
-vwire metal3 -7.38 $yclk [expr {$c3shield + 0.145}] 0.2
+vwire metal3 -7.38 $yclk [expr {$c3clk + 0.145}] 0.2
 via via2 -7.38 $c3clk v v
-via via2 -7.38 $c3shield v v
 
 # midp and midn bars
-foreach {x top} {-3.24 5.345 3.24 4.395 -1.08 4.845 1.08 4.845} {
+foreach {x top} [list -3.24 [expr {$yrise + 0.145}] 3.24 [expr {$ybarp + 0.145}] \
+        -1.08 [expr {$ybarn + 0.145}] 1.08 [expr {$ybarn + 0.145}]] {
     vwire metal2 $x [expr {$yd + 1.15}] $top 0.2
 }
 hwire metal3 $ybarp -3.39 3.39
@@ -165,68 +173,63 @@ via via2 -3.24 $t2
 via via2 3.24 $t2
 
 # latch, reset and output stages, mirrored
+# latch and inverter gates are joined in poly across the gap between the rows, which leaves
+# metal1 there to the drain strips
+set ycross [list -1 [expr {$yd2 + 1.81}] 1 [expr {$yd2 + 1.36}]]
+set ygate [expr {$yd2 + 1.61}]
 foreach side {-1 1} {
     set p [expr {$side < 0 ? "p" : "n"}]
-    set c1own [expr {$side < 0 ? $c1cpb : $c1cnb}]
-    set c1other [expr {$side < 0 ? $c1cnb : $c1cpb}]
-    set c3own [expr {$side < 0 ? $c3cpb : $c3cnb}]
-    set c3other [expr {$side < 0 ? $c3cnb : $c3cpb}]
 
     # latch pair
-    device ln$p nmos 1 0.13 1 [expr {$side * 0.8}] $yd2 bottom
-    device lp$p pmos 1 0.13 1 [expr {$side * 0.8}] $yp top
+    device ln$p nmos 1 0.13 1 [expr {$side * 0.8}] $yd2 none
+    device lp$p pmos 1 0.13 1 [expr {$side * 0.8}] $yp none
     set inner [expr {$side * 0.545}]
     set outer [expr {$side * 1.055}]
     vwire metal1 $inner [expr {$yd2 + 0.07}] [expr {$yp + 0.93}]
     vwire metal1 $outer [expr {$yd2 + 0.07}] [expr {$t2 + 0.145}]
     via via1 $outer $t2
     via via1 $outer $t7
-    via via1 $inner $t3
-    vwire metal1 [expr {$side * 0.8}] [expr {$c1other - 0.145}] [expr {$yd2 - 0.14}]
-    via via1 [expr {$side * 0.8}] $c1other
-    vwire metal1 [expr {$side * 0.8}] [expr {$yp + 1.14}] [expr {$c3other + 0.145}]
-    via via1 [expr {$side * 0.8}] $c3other
+    vwire poly [expr {$side * 0.8}] [expr {$yd2 + 1.0}] $yp 0.13
+
+    # cross-coupling strap
+    set y [dict get $ycross $side]
+    hwire poly $y [expr {$side * 0.865}] [expr {-$side * 0.3}] 0.13
+    contact [expr {-$side * 0.3}] $y
+    hwire metal1 $y [expr {-$side * 0.22}] [expr {-$side * 0.545}] 0.26
 
     # reset devices
     device rs$p pmos 0.5 0.13 1 [expr {$side * 2.0}] [expr {$yp + 0.5}] top
-    device rm$p pmos 0.5 0.13 1 [expr {$side * 3.7}] [expr {$yp + 0.5}] top
-    foreach {x y} [list [expr {$side * 1.745}] $t3 [expr {$side * 3.445}] $t2] {
-        vwire metal1 $x [expr {$y - 0.145}] [expr {$yp + 0.93}]
-        via via1 $x $y
-    }
-    foreach x [list [expr {$side * 2.255}] [expr {$side * 3.955}]] {
+    device rm$p pmos 0.5 0.13 1 [expr {$side * 4.85}] [expr {$yp + 0.5}] top
+    vwire metal1 [expr {$side * 1.745}] [expr {$ygate - 0.1}] [expr {$yp + 0.93}]
+    vwire metal1 [expr {$side * 4.595}] [expr {$t2 - 0.145}] [expr {$yp + 0.93}]
+    via via1 [expr {$side * 4.595}] $t2
+    foreach x [list [expr {$side * 2.255}] [expr {$side * 5.105}]] {
         via via1 $x $t7
     }
-    foreach x [list [expr {$side * 2.0}] [expr {$side * 3.7}]] {
+    foreach x [list [expr {$side * 2.0}] [expr {$side * 4.85}]] {
         vwire metal1 $x [expr {$yp + 1.14}] [expr {$c3clk + 0.145}]
         via via1 $x $c3clk
     }
-    hwire metal2 $t2 [expr {$side * 3.595}] [expr {$side * 0.905}]
-    hwire metal2 $t3 [expr {$side * 1.895}] [expr {$side * 0.395}]
+    hwire metal2 $t2 [expr {$side * 4.745}] [expr {$side * 0.905}]
 
     # output inverter
-    device on$p nmos 1 0.13 2 [expr {$side * 5.2}] $yd2 bottom
-    device op$p pmos 1 0.13 2 [expr {$side * 5.2}] $yp top
-    vwire metal1 [expr {$side * 5.2}] [expr {$yd2 + 0.07}] [expr {$yp + 0.93}]
-    foreach x [list [expr {$side * 4.69}] [expr {$side * 5.71}]] {
+    set xo [expr {$side * 3.5}]
+    device on$p nmos 1 0.13 2 $xo $yd2 none
+    device op$p pmos 1 0.13 2 $xo $yp none
+    vwire metal1 $xo [expr {$yd2 + 0.07}] [expr {$yp + 0.93}]
+    foreach x [list [expr {$xo - 0.51}] [expr {$xo + 0.51}]] {
         via via1 $x $t1
         via via1 $x $t7
     }
-    rect metal1 [expr {$side * 4.815}] [expr {$yd2 - 0.3}] [expr {$side * 5.585}] [expr {$yd2 - 0.14}]
-    vwire metal1 [expr {$side * 5.2}] [expr {$c1own - 0.145}] [expr {$yd2 - 0.14}]
-    via via1 [expr {$side * 5.2}] $c1own
-    rect metal1 [expr {$side * 4.815}] [expr {$yp + 1.14}] [expr {$side * 5.585}] [expr {$yp + 1.3}]
-    vwire metal1 [expr {$side * 5.2}] [expr {$yp + 1.14}] [expr {$c3own + 0.145}]
-    via via1 [expr {$side * 5.2}] $c3own
-    via via1 [expr {$side * 5.2}] $t4
-    hwire metal2 $t4 [expr {$side * 6.1}] [expr {$side * 5.05}]
+    foreach k {0 1} {
+        vwire poly [gx on$p $k] [expr {$yd2 + 1.0}] $yp 0.13
+    }
+    hwire poly $ygate [expr {$xo + $side * 0.32}] [expr {$xo - $side * 0.6}] 0.13
+    contact [expr {$xo - $side * 0.45}] $ygate
+    hwire metal1 $ygate $inner [expr {$xo - $side * 0.45}]
+    via via1 $xo $t4
+    hwire metal2 $t4 [expr {$side * 6.1}] [expr {$xo - $side * 0.15}]
     via via2 [expr {$side * 5.95}] $t4
-
-    # cross-coupled gate tracks
-    via via2 [expr {$side * 1.4}] $c1own
-    via via2 [expr {$side * 1.4}] $t3
-    via via2 [expr {$side * 1.4}] $c3own
-    vwire metal3 [expr {$side * 1.4}] [expr {$c1own - 0.145}] [expr {$c3own + 0.145}] 0.2
 
     # nor input
     device nn$p nmos 0.5 0.13 1 [expr {$side * 6.55}] [expr {$yd2 + 0.5}] bottom
@@ -256,21 +259,12 @@ hwire metal2 $t6 -6.955 6.445
 via via2 0 $t5
 vwire metal3 0 [expr {$t5 - 0.145}] $ytop 0.2
 
-# gate tracks and supply tracks
-hwire metal2 $c1cpb -5.35 0.95
-hwire metal2 $c1cnb -0.95 5.35
-hwire metal2 $c3cpb -5.35 0.95
-hwire metal2 $c3cnb -0.95 5.35
+# clock and supply tracks
 hwire metal2 $c3clk -7.48 7.48
-hwire metal2 $c3shield -7.48 7.48
-hwire metal2 $c1vss -7.48 7.48
-hwire metal2 $c1shield -7.48 7.48
 hwire metal2 $t1 -7.48 7.48
 hwire metal2 $t7 -7.48 7.48
 foreach x {-7.35 7.35} {
     vwire metal1 $x 0.2 [expr {$t1 + 0.145}]
-    via via1 $x $c1vss v v
-    via via1 $x $c1shield v v
     via via1 $x $t1 v v
     vwire metal1 $x [expr {$t7 - 0.145}] $yvdd
     via via1 $x $t7 v v
