@@ -269,9 +269,9 @@ row says so and the item stands in ``signoff/pending``.
        cnb 1.17 fF of coupling to the clock against 0.40 fF on cpb. The clock edge then
        read as an offset of about 1 mV, and the delay bench's half-LSB decision went the
        wrong way.
-     - Clock and cross-coupled gate tracks placed symmetrically, the gate tracks side by
-       side in both channels with a VSS or CLKC track outside each. Extracted wiring is
-       7.768 fF on cpb and 7.770 fF on cnb (``doc/notes/comparator-layout-offset.rst``).
+     - Clock track placed symmetrically, then the latch redrawn with poly cross-coupling
+       straps and the output inverters beside it. Extracted wiring is 2.429 fF on cpb and
+       on cnb, with 0.024 fF each to CLKC (``doc/notes/comparator-layout-offset.rst``).
      - ``delay`` bench with the drawn comparator at every corner (``cmp`` and ``epistep``
        configurations), whose half-LSB second decision fails on an offset near 1 mV;
        ``offset`` bench.

@@ -51,6 +51,34 @@ conversion of its first pass-two run.
 ![transfer at tt](doc/plots/transfer_tt.png)
 ![one conversion at tt](doc/plots/conversion_tt.png)
 
+## Layout
+
+The comparator and the slice are drawn in Magic by the short scripts `layout/cmp.tcl` and
+`layout/slice.tcl`, which place the PDK's transistor generators and wire them by hand.
+`make layout` writes their GDS to `build/gds/`, and `make layout-plots` draws the pictures
+below from it. Both cells pass the PDK's DRC decks, with the recommended rules that hold the
+latch-up and wide-metal spacing rules, and match their schematics in LVS. Every bench that
+holds them simulates their extracted netlists (capacitance only).
+
+| Cell | Size (um) | Area (um2) | Devices | Matching |
+|---|---|---|---|---|
+| `cmp` | 14.96 x 14.78 | 221.1 | 19, and 2 dummies | input pair as four 1.5/0.4 um fingers a side in ABBA order with a shorted dummy at each end; latch, reset devices and output inverters mirrored about the centre line; the IDLE NOR split so that CP and CN see equal loads |
+| `slice` | 22.75 x 13.68 | 311.2 | 43 | the two DAC latch halves with their transmission gates mirrored about the VDD rail |
+
+The ten slices stack into one column, 22.75 um x 136.8 um (3,112 um2), with no space between
+them. CP, CN, IDLE, RST, WAIT, VDD and VSS run through every slice as full-height Metal3
+strips, so the column's buses are part of the drawn slice, and ENO of each slice meets ENI of
+the slice above at the shared edge. The comparator sits below the column and feeds its buses
+from its top edge. The estimated wire loads of `spice/epistep.spice` and of the block decks
+keep only what lies outside the drawn cells: the hops from the comparator and the head to the
+column, the outputs to the pins and the drivers, the sampler and CLKC. The reference paper's
+window-opening logic takes 65 um x 35 um (2,275 um2) for all ten bits in 65 nm, against 3,112
+um2 for the ten slices here in SG13G2 (Lu, Fan, Sun, Li and Zhou, "A fast low power
+window-opening logic for high speed SAR ADC", IEICE Electronics Express 11 (2014), Section 4).
+
+![comparator layout](doc/plots/cmp_layout.png)
+![slice layout](doc/plots/slice_layout.png)
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -76,13 +104,15 @@ Every command runs from the repository's root.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds every netlist from the xschem sources, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds every netlist from the xschem sources and both layouts, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the comparator and the slice in Magic from `layout/*.tcl` into `build/gds/` |
+| `make layout-plots` | draws `doc/plots/cmp_layout.png` and `doc/plots/slice_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make sim` | builds the netlists, runs the two-pass ramp of the whole converter at the typical corner, prints its codes and INL, and writes the transfer and one conversion's waveforms to `build/sim/*.png` |
 | `make sampler` | runs the sampling switch's own deck (`benches/sampler.sp`) at the three corners: on resistance over the input range, settling, droop, pedestal, power-down hold and the largest VGS, VGD and VDS |
 | `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`); the figures are kept in `doc/crossings.rst` |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its
+ngspice, xschem, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its
 verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending` with its reason. `.ci/run` installs the Debian and Python packages
 it uses (make, patch, rsync, numpy, matplotlib, pytest), runs `make test`, and prints the wall,
@@ -102,10 +132,10 @@ user and system time of the whole test.
 | `vddcap` | 1 | supply decoupling, 5 pF |
 
 The leaf cells are drawn xschem schematics in `xschem/`, with the reason for each size beside its
-device. Only the regular array is typed out, by `scripts/gen_cdac.py`, which is committed beside
+device. The comparator and the slice are also drawn in Magic (see Layout). Only the regular array is typed out, by `scripts/gen_cdac.py`, which is committed beside
 its output. `make netlist` builds the SPICE netlists from the schematics. The converter above them
-is the hand-written netlist `spice/epistep.spice`, which also carries the estimated wire loads,
-grouped by the block that drives each net. `benches/fixture.spice` places the converter in its
+is the hand-written netlist `spice/epistep.spice`, which also carries the estimated loads of the
+wires outside the drawn cells, grouped by the block that drives each net. `benches/fixture.spice` places the converter in its
 bench: the input and clock through 50 ohm, each reference through 20 ohm and 1 nH, the supply
 through 1 ohm, and every output into a standard-cell input. The Python package `epistep/` writes
 and runs the converter-level benches and holds the measurement code (code capture, decision
@@ -151,10 +181,13 @@ The wake bench checks every code that DONE flags after the release against the c
 before the release. Its record runs to 1 us past the release, and ngspice halts it at the read
 that follows the first DONE, so a wake that works costs one conversion.
 
-Two planted faults, each a patch applied by `signoff run` to a copy, show that the benches catch
-a slip. `arm_without_idle` (the next slice armed without waiting for CP and CN to be low, a patch
-of `xschem/slice.sch`) must fail logic_delay. `boost_cap_on_vss` (the boost capacitor's bottom
-plate on VSS, a patch of `xschem/bootsw.sch`) must fail sampler_start.
+Three planted faults, each a patch applied by `signoff run` to a copy, show that the checks
+catch a slip. `arm_without_idle` (the set node of the slice's arming stack strapped to VSS in
+`layout/slice.tcl`, so that the next slice arms without waiting for CP and CN to be low) must fail
+logic_delay. `boost_cap_on_vss` (the boost capacitor's bottom plate on VSS, a patch of
+`xschem/bootsw.sch`) must fail sampler_start. `latch_gates_own_side` (the gates of the
+comparator's latch nmos on their own side's track in `layout/cmp.tcl`, so that the pair is no
+longer cross-coupled) must fail LVS of the comparator's configuration.
 
 ## Simulation time
 
