@@ -99,7 +99,10 @@ set n3 5.77
 set vss 6.3
 set xtrack 6.395
 set xleft 0.1
-set xright 22.85
+set xright 23.35
+
+# window crosses between the armed strap and RST
+set xwindow 7.45
 
 # columns
 set x1 1.15
@@ -108,21 +111,22 @@ set x3 3.95
 set x4 5.25
 set x5 6.55
 set x6 7.85
-set x7 14.1
-set x8 15.4
-set x9 16.8
-set x10 18.25
-set x11 19.8
-set x12 20.95
-set x13 22.05
+set x7 14.6
+set x8 15.9
+set x9 17.3
+set x10 18.75
+set x11 20.3
+set x12 21.45
+set x13 22.55
 
-# vertical metal3, with VDD between the comparator outputs as a shield
+# vertical metal3, with VDD between the comparator outputs as a shield and WAIT kept well clear
+# of its neighbours, since ten slices load WAIT against the weak pull-up in the head
 set xvss 0.3
-set xrst 7.65
-set xwait 8.105
-set xcn 9.8
-set xvdd 11.6
-set xcp 13.4
+set xrst 8.105
+set xwait 9.4
+set xcn 10.9
+set xvdd 12.4
+set xcp 13.9
 
 # rails and ties
 foreach s {1 -1} {
@@ -185,16 +189,16 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33 M13} {M26 M27 M28 M
     rect metal1 [expr {$x11 - 0.385}] [expr {$s * $yp - 0.08}] [expr {$x11 + 0.385}] [expr {$s * $yp + 0.08}]
 
     # channel
-    gate $x7 [expr {$s * $yn}] [expr {$s * $c2}]
-    gate [expr {$x7 + 0.06}] [expr {$s * $yp}] [expr {$s * $c1}]
-    gate $x8 [expr {$s * $yn}] [expr {$s * $c1}]
+    gate $x7 [expr {$s * $yn}] [expr {$s * $c4}]
+    gate [expr {$x7 + 0.06}] [expr {$s * $yp}] [expr {$s * $c2}]
+    gate $x8 [expr {$s * $yn}] [expr {$s * $c2}]
     gate $x9 [expr {$s * $yp}] [expr {$s * $c0}]
     pair [expr {$x10 + 0.04}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c4}]
     pair [expr {$x11 - 0.255}] [expr {$s * $yn}] [expr {$s * $yp}] [expr {$s * $c0}]
     hwire metal2 [expr {$x8 - 0.255}] $x9 [expr {$s * $c3}]
 
     # nmos row
-    tap [expr {$x7 - 0.315}] $nfrom [expr {$s * $n1}]
+    tap [expr {$x7 - 0.315}] $nfrom [expr {$s * $n2}]
     strip [expr {$x7 + 0.315}] $nfrom [expr {$s * ($nstart + 0.26)}]
     stack [expr {$x8 - 0.255}] [expr {$s * $n1}]
     strip [expr {$x8 - 0.255}] $nfrom [expr {$s * ($n1 + 0.145)}]
@@ -245,9 +249,9 @@ foreach s {1 -1} names {{M23 M24 M25 M30 M29 M31 M32 M34 M33 M13} {M26 M27 M28 M
 
     # comparator output taps
     if {$s > 0} {set xbus $xcp} else {set xbus $xcn}
-    hwire metal2 [expr {$xbus - 0.1}] [expr {$x7 - 0.315}] [expr {$s * $n1}]
+    hwire metal2 [expr {$xbus - 0.1}] [expr {$x7 - 0.315}] [expr {$s * $n2}]
     hwire metal2 $xbus [expr {$x7 - 0.195}] [expr {$s * $p2}]
-    via via2 $xbus [expr {$s * $n1}]
+    via via2 $xbus [expr {$s * $n2}]
     via via2 $xbus [expr {$s * $p2}]
 }
 
@@ -265,9 +269,12 @@ strip [expr {$x5 - 0.255}] $nstart $vss
 stack [expr {$x5 + 0.255}] $n3
 strip [expr {$x5 + 0.255}] $nstart [expr {$n3 + 0.145}]
 strip [expr {$x6 - 0.255}] $nstart $vss
-stack [expr {$x6 + 0.255}] $n1
+via via1 [expr {$x6 + 0.255}] $n1
+hwire metal2 [expr {$x6 + 0.255}] $xwait $n1
+via via2 $xwait $n1
 strip [expr {$x6 + 0.255}] $nstart [expr {$n1 + 0.145}]
-stack [expr {$x13 - 0.255}] $n2
+via via1 [expr {$x13 - 0.255}] $n2
+via via2 [expr {$x13 - 0.255}] $n2
 strip [expr {$x13 - 0.255}] $nstart [expr {$n2 + 0.145}]
 strip [expr {$x13 + 0.255}] $nstart $vss
 hwire metal2 [expr {$x13 - 0.255}] [expr {$xright - 0.145}] $n2
@@ -299,8 +306,8 @@ gate [expr {$x1 + 0.215}] $yp $c0
 pair $x2 $yn $yp $c1
 pair $x3 $yn $yp $c1
 pair $x4 $yn $yp $c0
-pair $x5 $yn $yp $c1
-gate $x6 $yn $c2
+pair $x5 $yn $yp $c2
+gate $x6 $yn $c4
 gate $x6 $yp $c0
 pair $x13 $yn $yp $c0
 
@@ -308,12 +315,15 @@ pair $x13 $yn $yp $c0
 pair $x13 -$yn -$yp -$c0
 hwire metal2 [expr {$x1 + 0.215}] [expr {$x2 - 0.255}] $c0
 hwire metal2 [expr {$x1 - 0.255}] $x3 $c1
+
+# armed, windowb and window keep an empty track between them, because they switch against
+# each other and adjacent tracks slowed the hand-over
 hwire metal2 $x4 $x9 $c0
-hwire metal2 [expr {$x4 + 0.255}] $x8 $c1
-hwire metal2 [expr {$x5 + 0.255}] $x7 $c2
-hwire metal2 $x4 $x9 -$c0
-hwire metal2 [expr {$x4 + 0.255}] $x8 -$c1
-hwire metal2 [expr {$x5 + 0.255}] $x7 -$c2
+hwire metal2 [expr {$x4 + 0.255}] $x8 $c2
+hwire metal2 [expr {$x5 + 0.255}] $x7 $c4
+hwire metal2 $x4 [expr {$x5 - 0.255}] -$c0
+hwire metal2 [expr {$x4 + 0.255}] $x8 -$c2
+hwire metal2 $xwindow $x7 -$c4
 
 # arming latch nmos row
 tap [expr {$x2 - 0.255}] -$nstart -$n1
@@ -364,15 +374,22 @@ hwire metal2 [expr {$x6 - 0.5}] [expr {$x6 + 0.3}] -$c3
 vwire metal3 [expr {$x1 - 0.255}] $p1 $xtrack
 via via2 [expr {$x1 - 0.255}] $c1
 via via2 [expr {$x1 - 0.255}] $p1
-vwire metal3 [expr {$x4 + 0.255}] -$c1 $n3
-via via2 [expr {$x4 + 0.255}] $c1
-via via2 [expr {$x4 + 0.255}] -$c1
-vwire metal3 [expr {$x5 + 0.255}] -$c2 $n3
-via via2 [expr {$x5 + 0.255}] $c2
-via via2 [expr {$x5 + 0.255}] -$c2
+vwire metal3 [expr {$x4 + 0.255}] -$c2 $n3
+via via2 [expr {$x4 + 0.255}] $c2
+via via2 [expr {$x4 + 0.255}] -$c2
+vwire metal3 [expr {$x5 + 0.255}] $p3 $n3
+via via2 [expr {$x5 + 0.255}] $c4
+vwire metal3 $xwindow -$c4 $c4
+via via2 $xwindow $c4
+via via2 $xwindow -$c4
 vwire metal3 [expr {$x5 - 0.255}] -$n1 $c0
 via via2 [expr {$x5 - 0.255}] $c0
 via via2 [expr {$x5 - 0.255}] -$c0
+# the N half's load gate takes armed straight from the P half's track
+vwire metal3 $x9 -$c0 $c0
+hwire metal2 [expr {$x9 - 0.5}] $x9 -$c0
+via via2 $x9 $c0
+via via2 $x9 -$c0
 vwire metal3 [expr {$x4 - 0.255}] -$n1 -$p2
 via via2 [expr {$x4 - 0.255}] -$c3
 vwire metal3 [expr {$x13 - 0.255}] $p3 $n2
