@@ -28,5 +28,7 @@ bench with the slice extracted and the comparator on its schematic gives 139.6 p
 249.1 ps at ss_cold. The cell grew from 249.7 to 311.2 um2, mostly for the wider spacing
 of the bus strips.
 
-X, window, windowb and armed carry 1.5 to 2.6 fF more wire than before. The delay bench
-does not time the hand-over, so the decision times of the converter benches are its check.
+X, window, windowb and armed carried 1.5 to 2.6 fF more wire than before, which slowed
+every bit's hand-over. The delay bench does not time the hand-over, and the converter
+benches showed it (``conversion-wiring.rst``). The later rework of those nets widened the
+cell to 23.25 um (318.1 um2) and left the latch path at 251.0 ps at ss_cold.
