@@ -18,28 +18,39 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 70548a6 (empty HOME,
-`../shared` beside it), which ended SIGNOFF OPEN with both planted faults caught. Every figure
-is from schematic netlists with estimated wire loads, under the one integration setting
-(`method=trap reltol=3e-4 xmu=0.45`, converter-level and offset steps at most 0.1 ns).
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5e3d767 (empty HOME,
+`../shared` beside it), in which `signoff run` ended SIGNOFF OPEN on each of the three
+configurations and all three planted faults were caught. The comparator and the slice are
+simulated from their extracted layouts (capacitance only) in every bench that holds them, and
+every other block from its schematic with the estimated wire loads, under the one integration
+setting (`method=trap reltol=3e-4 xmu=0.45`, converter-level and offset steps at most 0.1 ns).
+Signoff prints such a row as met on the schematic, because not every block of its bench is
+drawn.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| logic_delay, CP or CN to driver input (ps) | at most 400 | 129.1 | 222.7 | 82.0 | met on schematics; extraction pending |
-| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 37.9 | 61.9 | 27.2 | met |
-| ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | met (0.5 is the reading of an error below 1 LSB) |
-| wake, first valid code after release (ns) | at most 1000 | 236.7 | 260.3 | 226.0 | met |
-| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 77.87 | | | met (VREFN sinks 12.60) |
-| sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 62.87 | | | met |
-| sndr_model (dB) | at least 55 | | | | pending, model not built |
-| model_agree (LSB) | at most 1 | | | | pending, model not built |
-| offset, no mismatch (mV, reported) | none | -0.037 | -0.037 | -0.037 | reported |
-| offset_sigma, 30 samples (mV, reported) | none | 4.41 | 4.43 | 4.30 | reported |
-| ramp_20msps (LSB, stretch) | at most 1 | 0.5 | | | met |
-| sampler_start (mV, project row) | at most 0.98 | 0.00046 | 0.000073 | 0.0062 | met |
-| comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.267 | 0.159 | 0.353 | met |
-| reference_settle (mV, project row) | at most 0.5 | 0.219 | 0.157 | 0.328 | met |
-| comparator_balance, margin (mV, project row) | at least 150 | 280.7 | 245.6 | 199.7 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlists | Status |
+|---|---|---|---|---|---|---|
+| logic_delay, CP or CN to driver input (ps) | at most 400 | 142.4 | 263.7 | 87.3 | cmp and slice extracted | met |
+| logic_delay in `signoff/cmp.toml` (ps) | at most 400 | 142.4 | 263.7 | 87.3 | cmp and slice extracted | met; open in signoff, head, drv, cdac, refcap and vddcap undrawn |
+| logic_delay in `signoff/slice.toml` (ps) | at most 400 | 140.3 | 251.0 | 86.9 | slice extracted | met; open in signoff, as above and cmp on its schematic |
+| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 42.2 | 71.1 | 29.8 | cmp and slice extracted | met |
+| ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | cmp and slice extracted | met (0.5 is the reading of an error below 1 LSB) |
+| wake, first valid code after release (ns) | at most 1000 | 241.0 | 268.5 | 228.6 | cmp and slice extracted | met |
+| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 85.54 | | | cmp and slice extracted | met (VREFN sinks 12.57) |
+| sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 61.17 | | | cmp and slice extracted | met |
+| sndr_model (dB) | at least 55 | | | | model | pending, model not built |
+| model_agree (LSB) | at most 1 | | | | model | pending, model not built |
+| offset, no mismatch (mV, reported) | none | 0.463 | 0.363 | 0.563 | cmp extracted | reported |
+| offset_sigma, 30 samples (mV, reported) | none | 4.64 | 4.51 | 4.75 | cmp extracted | reported |
+| ramp_20msps (LSB, stretch) | at most 1 | 0.5 | | | cmp and slice extracted | met |
+| sampler_start (mV, project row) | at most 0.98 | 0.00057 | 0.00021 | 0.0062 | cmp extracted | met |
+| comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.264 | 0.160 | 0.369 | cmp extracted | met |
+| reference_settle (mV, project row) | at most 0.5 | 0.138 | 0.099 | 0.236 | cmp and slice extracted | met |
+| comparator_balance, margin (mV, project row) | at least 150 | 324.6 | 443.7 | 221.8 | cmp extracted | met |
+
+The drawn cells cost time. On schematics (commit 70548a6) the decisions took 37.9, 61.9 and
+27.2 ns and the logic delay was 129.1, 222.7 and 82.0 ps, and the current was 77.87 uA
+(`doc/notes/conversion-wiring.rst`). The drawn comparator has a systematic offset of about
+0.4 mV, against -0.04 mV on its schematic.
 
 The same benches at the crossings of the ranges that CI does not run are in
 `doc/crossings.rst`. Everything not built or not met yet is listed, with its reason, in
@@ -62,17 +73,17 @@ holds them simulates their extracted netlists (capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices | Matching |
 |---|---|---|---|---|
-| `cmp` | 14.96 x 14.78 | 221.1 | 19, and 2 dummies | input pair as four 1.5/0.4 um fingers a side in ABBA order with a shorted dummy at each end; latch, reset devices and output inverters mirrored about the centre line; the IDLE NOR split so that CP and CN see equal loads |
-| `slice` | 22.75 x 13.68 | 311.2 | 43 | the two DAC latch halves with their transmission gates mirrored about the VDD rail |
+| `cmp` | 14.96 x 12.26 | 183.4 | 19, and 2 dummies | input pair as four 1.5/0.4 um fingers a side in ABBA order with a shorted dummy at each end; latch, reset devices and output inverters mirrored about the centre line, cross-coupled by short poly straps; the IDLE NOR split so that CP and CN see equal loads |
+| `slice` | 23.25 x 13.68 | 318.1 | 43 | the two DAC latch halves with their transmission gates mirrored about the VDD rail |
 
-The ten slices stack into one column, 22.75 um x 136.8 um (3,112 um2), with no space between
+The ten slices stack into one column, 23.25 um x 136.8 um (3,181 um2), with no space between
 them. CP, CN, IDLE, RST, WAIT, VDD and VSS run through every slice as full-height Metal3
 strips, so the column's buses are part of the drawn slice, and ENO of each slice meets ENI of
 the slice above at the shared edge. The comparator sits below the column and feeds its buses
 from its top edge. The estimated wire loads of `spice/epistep.spice` and of the block decks
 keep only what lies outside the drawn cells: the hops from the comparator and the head to the
 column, the outputs to the pins and the drivers, the sampler and CLKC. The reference paper's
-window-opening logic takes 65 um x 35 um (2,275 um2) for all ten bits in 65 nm, against 3,112
+window-opening logic takes 65 um x 35 um (2,275 um2) for all ten bits in 65 nm, against 3,181
 um2 for the ten slices here in SG13G2 (Lu, Fan, Sun, Li and Zhou, "A fast low power
 window-opening logic for high speed SAR ADC", IEICE Electronics Express 11 (2014), Section 4).
 
@@ -191,34 +202,35 @@ longer cross-coupled) must fail LVS of the comparator's configuration.
 
 ## Simulation time
 
-The run above took 1,581 s of wall time and 11,080 s of user time (185 CPU-minutes) on an
+The run above took 2,141 s of wall time and 13,357 s of user time (223 CPU-minutes) on an
 8-core machine, as `.ci/run` printed it. The converter-level conversion is the costly unit, and
 the benches below split their records over single-threaded ngspice runs, each in its own
 folder. A converter run waits for a free core before it starts, so runs of benches that signoff
 starts together do not share a core. The table sums the time that ngspice reported, or that each
 deck took, over the runs of each bench. Those are wall times of runs that mostly had a core
-each, and they add up to 12,185 s.
+each, and they add up to 15,209 s.
 
 | Bench | Runs | tt (s) | ss_cold (s) | ff_hot (s) | Share |
 |---|---|---|---|---|---|
-| ramp | 2 of 4 and 4 of 8 conversions a corner | 2,258 | 2,270 | 2,142 | 55% |
-| ramp20 | 2 of 4 and 4 of 8 conversions | 1,664 | | | 14% |
-| sine | 4 of 8 conversions | 1,660 | | | 14% |
-| wake | 2 cases a corner, each to its first valid code | 298 | 308 | 282 | 7% |
-| delay | 2 signs a corner | 170 | 170 | 208 | 4% |
-| offset | nominal and 30 mismatch samples a corner | 163 | 151 | 172 | 4% |
-| reference | 2 board sources a corner | 79 | 86 | 71 | 2% |
-| balance, noise, bootstart | one run a corner each | 10 | 12 | 13 | under 1% |
+| ramp | 2 of 4 and 4 of 8 conversions a corner | 2,500 | 2,613 | 2,569 | 51% |
+| sine | 4 of 8 conversions | 1,983 | | | 13% |
+| ramp20 | 2 of 4 and 4 of 8 conversions | 1,765 | | | 12% |
+| wake | 2 cases a corner, each to its first valid code | 399 | 381 | 349 | 7% |
+| offset | nominal and 30 mismatch samples a corner | 302 | 304 | 306 | 6% |
+| delay, in the three configurations | 2 signs a corner each | 496 | 477 | 469 | 9% |
+| reference | 2 board sources a corner | 80 | 83 | 84 | 2% |
+| balance, noise, bootstart | one run a corner each | 13 | 18 | 16 | under 1% |
 
-A conversion at tt takes about 55 s of CPU time, and its ten decisions about 80% of that, with
-847 PSP transistors evaluated at a mean step of 15 ps. The rows need 192 conversions (ramp
-and ramp20 at 40 each a corner, sine at 32), which alone take about 160 CPU-minutes, so CI
-stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375.
+DRC, LVS and extraction of both cells take about 10 s a configuration. The extracted cells made
+the converter benches 6 to 19% dearer than on schematics, and the two kind-analog configurations add
+six delay runs, so CI rose from 185 CPU-minutes (commit 70548a6) to 223. The rows need 192
+conversions (ramp and ramp20 at 40 each a corner, sine at 32), about 190 CPU-minutes alone, so
+CI stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375.
 Runs of eight conversions, a wake that stops at its first valid code, the halved offset ramp
 and the sampler fault on its own short bench brought it to 278 (commit 678ba77), and the
 0.1 ns step limit took it back to 303 (commit 58f789d). reltol 3e-4, which converges once
 every step is limited to 0.1 ns, gave 203 (commit 8c88c5b), and the array as one instance of
 m units a half-bit 201 (commit 949c230). Less damping (`xmu=0.45`), which keeps decision times
 within 0.5% of gear at reltol 1e-4, cost 216 (commit f8f2657), and converter runs that wait
-for a free core brought it to 185 (commit 70548a6). On 2 cores CI would take about 95 minutes.
+for a free core brought it to 185 (commit 70548a6). On 2 cores CI would take about 112 minutes.
 The trials behind these steps are in `doc/notes/integration-setting.rst`.
