@@ -15,24 +15,22 @@ ff_wcs_hot    ff         1.32 V  85 C    wcs
 ============  =========  ======  ======  ========
 
 The comparator and the slice are simulated from their extracted layouts, as in CI. The
-delay, reference and wake benches ran on commit b6e451e. The offset, noise, balance and
-bootstart benches ran on commit c92edd4, whose comparator, decks and configuration are those
-of b6e451e (the slice, which changed in between, is not in these benches). All ran under the
-one integration setting of CI (``method=trap reltol=3e-4 xmu=0.45``). The sampler bench ran
-on schematics on commit 58f789d at reltol 1e-4, the setting that its deck keeps for its
-peaks of a few tens of ps (``doc/notes/integration-setting.rst``), and the sampling switch
-has not changed since.
+delay bench ran on commit 5e3d767, and the other benches on commit bd9849b, whose cells,
+decks and configuration are those of 5e3d767. All ran under the one integration setting of CI (``method=trap reltol=3e-4
+xmu=0.45``). The sampler bench ran on schematics on commit 58f789d at reltol 1e-4, the setting
+that its deck keeps for its peaks of a few tens of ps (``doc/notes/integration-setting.rst``),
+and the sampling switch has not changed since.
 
 =========================================  ==========  ===========  ===========  ===========
 Figure                                     Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
 =========================================  ==========  ===========  ===========  ===========
-logic_delay, extracted (ps)                400         130.9        286.3        87.5
-offset, no mismatch (mV)                   reported    0.263        0.163        0.263
-comparator noise, estimate (mV rms)        0.4         0.299        0.144        0.324
-reference settling (mV)                    0.5         0.136        0.093        0.231
-comparator balance margin (mV)             150         214.4        405.5        213.2
+logic_delay, extracted (ps)                400         129.4        266.1        87.3
+offset, no mismatch (mV)                   reported    0.563        0.363        0.563
+comparator noise, estimate (mV rms)        0.4         0.338        0.160        0.369
+reference settling (mV)                    0.5         0.136        0.100        0.279
+comparator balance margin (mV)             150         224.6        443.7        221.8
 sampler start-up error (mV)                0.98        0.006        0.00014      0.006
-wake (ns)                                  1000        243.8        276.2        233.6
+wake (ns)                                  1000        239.4        266.6        230.1
 sampler Ron max (ohm)                      reported    108.2        147.7        66.8
 sampler settling (uV)                      reported    10.8         1.0          13.4
 sampler droop (mV)                         reported    0.681        0.0003       0.728
@@ -42,12 +40,12 @@ sampler largest VDS (V)                    1.65        1.325        1.479       
 =========================================  ==========  ===========  ===========  ===========
 
 On schematics, with the earlier wire estimates, the logic delay was 120.8, 224.8 and 81.9 ps
-at these crossings (commit 70548a6). The drawn cells add most at ss_bcs_cold, where the
-latch's wiring is charged by the slowest devices.
+at these crossings (commit 70548a6). The drawn cells add most at ss_bcs_cold, where their
+wiring is charged by the slowest devices.
 
 Every block works at every crossing, and every row of the specification and of the project's
 configuration is met there. The sampler's VGS and VGD at ff_wcs_hot exceed the device stress
 budget by the same margin as at ff_hot, where the supply is also 1.32 V. That item stands in
 ``signoff/pending`` with its three attempts (``doc/notes/sampler-stress.rst``). The reference
-settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.231 mV, against
-0.155 mV with 1 ohm and 3 nH).
+settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.279 mV, against
+0.174 mV with 1 ohm and 3 nH).

@@ -281,7 +281,11 @@ row says so and the item stands in ``signoff/pending``.
        6 fF of wire on LP, LN, LPB and LNB and slowed the logic delay at ss_cold from
        222.7 ps on the schematic to 319 ps, over its 250 ps budget.
      - Each DAC latch half drawn as one compact column beside the output edge, the X
-       pulldowns beside the latch and the keeper before the inverter. The same run gives
-       249.1 ps (``doc/notes/slice-wiring-delay.rst``).
+       pulldowns beside the latch and the keeper before the inverter, which gave 249.1 ps.
+       That layout and the first drawn comparator then slowed every bit's hand-over, and a
+       ramp conversion at ss_cold ran past its read; the slice's window nets and WAIT and the
+       comparator's latch nodes were redrawn with less wire
+       (``doc/notes/slice-wiring-delay.rst``, ``doc/notes/conversion-wiring.rst``).
      - ``delay`` bench with the drawn slice at every corner (``slice`` and ``epistep``
-       configurations).
+       configurations); ``ramp`` decisions at every corner with both cells drawn (71.1 ns at
+       ss_cold in the clean-clone run of commit 5e3d767).
