@@ -25,10 +25,10 @@ window logic on a track over the VSS rail, with a track tied to VSS over the oth
 that both halves see the same wiring. The extracted wiring is now 1.6 fF on inp and inn, 2.4
 to 2.6 fF on LP and LN, 2.2 fF on LPB and LNB, and 1.7 and 2.5 fF on CP and CN. The delay
 bench with the slice extracted and the comparator on its schematic gives 139.6 ps at tt and
-249.1 ps at ss_cold. The cell grew from 249.7 to 311.2 um2, mostly for the wider spacing
+249.1 ps at ss_cold (``signoff sim`` of commit 0a55470). The cell grew from 249.7 to 311.2 um2, mostly for the wider spacing
 of the bus strips.
 
 X, window, windowb and armed carried 1.5 to 2.6 fF more wire than before, which slowed
 every bit's hand-over. The delay bench does not time the hand-over, and the converter
 benches showed it (``conversion-wiring.rst``). The later rework of those nets widened the
-cell to 23.25 um (318.1 um2) and left the latch path at 251.0 ps at ss_cold.
+cell to 23.25 um (318.1 um2) and left the latch path at 251.0 ps at ss_cold (clean-clone run of commit 5e3d767).
