@@ -3,7 +3,7 @@
 import json
 import sys
 
-from epistep import linearity
+from epistep import linearity, validity
 from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, convert
 from epistep.waves import MeasurementError
 
@@ -41,6 +41,7 @@ def main(argv=None):
                          workers=arguments.workers, groups=arguments.groups)
         codes_two = [conversion.code for conversion in second]
         figure = linearity.inl(codes_two, targets)
+        problems = validity.problems(first + second, list(low_inputs) + list(high_inputs) + list(inputs))
     except (SimulationError, MeasurementError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
@@ -56,7 +57,10 @@ def main(argv=None):
 
     for level, target, code in zip(inputs, targets, codes_two):
         print(f"level {level:+.6f} V  line {target:7.1f}  code {code:4d}")
-    print(f"inl_lsb = {figure:.3f}")
+    for problem in problems:
+        print(f"ramp: {problem}", file=sys.stderr)
+    if not problems:
+        print(f"inl_lsb = {figure:.3f}")
 
     try:
         print(f"t_decide_ns = {decision_time(first + second):.3f}")

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from epistep import waves
+from epistep import validity, waves
 from epistep.converter import ROOT
 
 
@@ -72,7 +72,8 @@ def main(argv=None):
     try:
         record = json.loads((folder / "ramp.json").read_text())
         table = waves.read(folder / "pass2-0" / "waves.txt")
-    except (OSError, ValueError, waves.MeasurementError) as error:
+        stuck = validity.stuck_bits(record["pass_one"]["codes"] + record["pass_two"]["codes"])
+    except (OSError, ValueError, KeyError, waves.MeasurementError) as error:
         print(f"sim: the ramp left no usable results in {folder}: {error}", file=sys.stderr)
         return 1
     record["corner"] = arguments.corner
@@ -80,8 +81,14 @@ def main(argv=None):
     second = record["pass_two"]
     for level, target, code in zip(second["inputs"], second["targets"], second["codes"]):
         print(f"level {level:+.6f} V  line {target:7.1f}  code {code:4d}")
-    error = max(abs(code - target) for code, target in zip(second["codes"], second["targets"]))
-    print(f"inl {error:.2f} LSB, decisions within {max(record['decide_ns']):.1f} ns")
+    late = [index for index, decide in enumerate(record["decide_ns"]) if decide is None]
+    if late:
+        print(f"conversions {late} raised no DONE that held until the read")
+    if stuck:
+        print("stuck bits " + ", ".join(f"{bit} at {value}" for bit, value in stuck))
+    if not late and not stuck:
+        error = max(abs(code - target) for code, target in zip(second["codes"], second["targets"]))
+        print(f"inl {error:.2f} LSB, decisions within {max(record['decide_ns']):.1f} ns")
 
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)

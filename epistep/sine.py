@@ -3,7 +3,7 @@
 import math
 import sys
 
-from epistep import spectrum, supply
+from epistep import spectrum, supply, validity
 from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
 from epistep.waves import MeasurementError
 
@@ -27,6 +27,12 @@ def signal_frequency(cycles, points, rate_msps):
     if math.gcd(int(cycles), points) != 1:
         raise MeasurementError(f"{cycles} cycles in {points} points repeat codes (common factor)")
     return cycles / points * rate_msps * 1e6
+
+
+def sample_levels(timing, peak, frequency, count):
+    """Differential input (V) of each conversion of the record at the CLK fall that ends its sampling."""
+    return [2 * peak * math.sin(math.radians(PHASE_DEGREES) + 2 * math.pi * frequency * timing.fall_ns(index + 1) * 1e-9)
+            for index in range(count)]
 
 
 def current_window(timing, count):
@@ -69,8 +75,10 @@ def main(argv=None):
             return found, drawn, returned, len(samples)
 
         results = in_parallel(one, list(enumerate(split(list(range(POINTS)), arguments.groups))), arguments.workers)
-        codes = [conversion.code for found, _, _, _ in results for conversion in found]
-        sndr = spectrum.sndr_db(codes, CYCLES)
+        record = [conversion for found, _, _, _ in results for conversion in found]
+        codes = [conversion.code for conversion in record]
+        problems = validity.problems(record, sample_levels(timing, peak, frequency, POINTS))
+        sndr = None if problems else spectrum.sndr_db(codes, CYCLES)
         counts = [count for _, _, _, count in results]
         drawn = weighted_mean([value for _, value, _, _ in results], counts)
         returned = weighted_mean([value for _, _, value, _ in results], counts)
@@ -79,7 +87,10 @@ def main(argv=None):
         return 1
 
     print("codes " + " ".join(map(str, codes)))
-    print(f"sndr_db = {sndr:.2f}")
+    for problem in problems:
+        print(f"sine: {problem}", file=sys.stderr)
+    if not problems:
+        print(f"sndr_db = {sndr:.2f}")
     print(f"i_total_ua = {drawn:.2f}")
     # vrefn delivers a negative current: it takes back the reference current
     print(f"i_vrefn_ua = {returned:.2f}")

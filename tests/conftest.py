@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from epistep.converter import Environment
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -19,3 +21,11 @@ def write_table(tmp_path):
         return path
 
     return write
+
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    """A bench's environment as signoff would set it, with its results in tmp_path."""
+    bench = Environment(vdd=1.2, vref=1.0, vcm=0.6, header="", netlist="", folder=tmp_path)
+    monkeypatch.setattr(Environment, "from_signoff", classmethod(lambda cls: bench))
+    return bench
