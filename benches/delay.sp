@@ -189,18 +189,25 @@ foreach sign 1 -1
   * correction and fails below
   stop when v(xs8.armed) > $half
   tran 10p 12n 0 20p
+  delete all
   let second = 0
   let beforep = 0
   let beforen = 0
-  if vecmax(v(xs8.armed)) gt $half
-    delete all
-    stop when v(clkc) > $half
-    resume
-    meas tran second when v(clkc)=$half rise=2
-    meas tran beforep find v(topp) at=second
-    meas tran beforen find v(topn) at=second
+  let last = length(time) - 1
+  if time[last] lt 11.9n
+    if v(clkc)[last] lt $half
+      stop when v(clkc) > $half
+      resume
+      delete all
+      meas tran second when v(clkc)=$half rise=2
+      meas tran beforep find v(topp) at=second
+      meas tran beforen find v(topn) at=second
+    end
   end
-  delete all
+  let last = length(time) - 1
+  if time[last] lt 11.9n and second = 0
+    resume
+  end
   if second > 0
     let vin = $vinput - (beforep - beforen + $sign*$target)
     let vp = $common + vin/2
