@@ -28,11 +28,17 @@ class SimulationError(Exception):
 
 @dataclass(frozen=True)
 class Timing:
-    """Bench clock: high (sampling) for a fifth of the period, first rise at lead_ns."""
+    """Bench clock: high (sampling) for a fifth of the period, first rise at lead_ns.
+
+    The fall that ends the first high phase only takes EN in. Where enable_low_ns is given, the
+    low phase after that fall lasts only so long, so a run spends no idle period before its
+    first sampling window.
+    """
 
     rate_msps: float
     lead_ns: float = 10.0
     edge_ns: float = 0.2
+    enable_low_ns: float | None = None
 
     @property
     def period_ns(self):
@@ -43,7 +49,9 @@ class Timing:
         return 0.2 * self.period_ns
 
     def rise_ns(self, index):
-        return self.lead_ns + index * self.period_ns
+        if index == 0 or self.enable_low_ns is None:
+            return self.lead_ns + index * self.period_ns
+        return self.lead_ns + self.high_ns + self.enable_low_ns + (index - 1) * self.period_ns
 
     def fall_ns(self, index):
         return self.rise_ns(index) + self.high_ns
@@ -55,6 +63,24 @@ class Timing:
     def stop_ns(self, conversions):
         """Just past the CLK rise before which the last conversion is read."""
         return self.window_ns(conversions) + 2.0
+
+    def clock(self, vdd, stop_ns):
+        """Source text of CLK up to stop_ns, each edge starting at its rise or fall."""
+        if self.enable_low_ns is None:
+            return (f"pulse(0 {vdd} {self.lead_ns}n {self.edge_ns}n {self.edge_ns}n "
+                    f"{self.high_ns - self.edge_ns}n {self.period_ns}n)")
+        points = ["0 0"]
+        index = 0
+        while self.rise_ns(index) < stop_ns:
+            rise, fall = self.rise_ns(index), self.fall_ns(index)
+            points += [f"{rise:.3f}n 0", f"{rise + self.edge_ns:.3f}n {vdd}",
+                       f"{fall:.3f}n {vdd}", f"{fall + self.edge_ns:.3f}n 0"]
+            index += 1
+        return "pwl(" + " ".join(points) + ")"
+
+
+# the fall that takes EN in to the first sampling window; the head's flops need a few ns
+ENABLE_LOW_NS = 10.0
 
 
 @dataclass
@@ -121,8 +147,7 @@ def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extr
         f".include {environment.netlist}",
         f".include {ROOT / 'spice' / 'epistep.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
-        f"vclk clk_source 0 pulse(0 {vdd} {timing.lead_ns}n {timing.edge_ns}n {timing.edge_ns}n "
-        f"{timing.high_ns - timing.edge_ns}n {timing.period_ns}n)",
+        f"vclk clk_source 0 {timing.clock(vdd, stop_ns)}",
         f"ven en_source 0 {en or f'pwl(0 0 5n {vdd})'}",
         f"vpd pd_source 0 {pd or '0'}",
         *input_source("vinp", vinp, start[0]),

@@ -4,7 +4,7 @@ import json
 import sys
 
 from epistep import linearity, validity
-from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, convert
+from epistep.converter import ENABLE_LOW_NS, arguments as converter_arguments, Environment, SimulationError, Timing, convert
 from epistep.waves import MeasurementError
 
 # ends inside the range that a 2% top-plate parasitic leaves
@@ -27,7 +27,7 @@ def main(argv=None):
 
     try:
         environment = Environment.from_signoff()
-        timing = Timing(arguments.rate)
+        timing = Timing(arguments.rate, enable_low_ns=ENABLE_LOW_NS)
         lsb = 2 * environment.vref / 1024
 
         low_inputs, high_inputs = linearity.pass_one_inputs(LOW, HIGH, lsb)
@@ -47,7 +47,7 @@ def main(argv=None):
         return 1
 
     record = {
-        "rate_msps": arguments.rate, "lsb_v": lsb,
+        "rate_msps": arguments.rate, "lsb_v": lsb, "first_window_ns": timing.window_ns(0),
         "pass_one": {"inputs": list(map(float, low_inputs)) + list(map(float, high_inputs)), "codes": codes_one},
         "line": {"offset": line.offset, "gain": line.gain},
         "pass_two": {"inputs": list(map(float, inputs)), "targets": list(map(float, targets)), "codes": codes_two},

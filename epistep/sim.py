@@ -30,13 +30,12 @@ def plot_transfer(record, path):
     figure.savefig(path, dpi=90)
 
 
-def plot_conversion(table, period_ns, path):
+def plot_conversion(table, start, period_ns, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time = table["time"] * 1e9
-    start = 10.0 + period_ns
     keep = (time >= start - 2) & (time <= start + period_ns)
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
     axes[0].plot(time[keep], table["v(clk)"][keep], label="CLK")
@@ -93,7 +92,7 @@ def main(argv=None):
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
     plot_transfer(record, out / f"transfer_{arguments.corner}.png")
-    plot_conversion(table, 1e3 / record["rate_msps"], out / f"conversion_{arguments.corner}.png")
+    plot_conversion(table, record["first_window_ns"], 1e3 / record["rate_msps"], out / f"conversion_{arguments.corner}.png")
     print(f"plots in {out}")
     return 0
 

@@ -4,7 +4,7 @@ import math
 import sys
 
 from epistep import spectrum, supply, validity
-from epistep.converter import arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
+from epistep.converter import ENABLE_LOW_NS, arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
 from epistep.waves import MeasurementError
 
 POINTS = 32
@@ -53,7 +53,7 @@ def main(argv=None):
 
     try:
         environment = Environment.from_signoff()
-        timing = Timing(arguments.rate)
+        timing = Timing(arguments.rate, enable_low_ns=ENABLE_LOW_NS)
         frequency = signal_frequency(CYCLES, POINTS, arguments.rate)
         peak = amplitude(LEVEL_DBFS, environment.vref)
 

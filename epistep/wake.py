@@ -7,7 +7,7 @@ import sys
 from epistep import waves
 from epistep.converter import Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, transient
 
-WAKE_FALL = 3
+WAKE_FALL = 1
 LIMIT_NS = 1000.0
 LEVEL = 0.85
 
@@ -104,8 +104,8 @@ def main(argv=None):
         vdd = environment.vdd
         window = code_window(LEVEL, environment.vref)
 
-        # one side near the top of the switch's range, with the top plates leaked to ground by
-        # the long power-down
+        # one side near the top of the switch's range, with the top plates at ground as a long
+        # power-down leaves them
         def one(item):
             index, (name, (release, en, pd)) = item
             stop, control = analysis(timing, release, vdd)

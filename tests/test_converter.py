@@ -27,8 +27,37 @@ def test_clock_of_ten_msps():
     assert timing.window_ns(0) == pytest.approx(110.0)
 
 
-def test_each_level_holds_through_its_own_sampling_window():
-    timing = Timing(10.0)
+def test_short_enable_phase_moves_only_the_first_window():
+    timing = Timing(10.0, enable_low_ns=10.0)
+    assert (timing.rise_ns(0), timing.fall_ns(0)) == pytest.approx((10.0, 30.0))
+    assert (timing.rise_ns(1), timing.fall_ns(1)) == pytest.approx((40.0, 60.0))
+    assert (timing.rise_ns(3), timing.fall_ns(3)) == pytest.approx((240.0, 260.0))
+    assert timing.window_ns(0) == pytest.approx(40.0)
+    assert timing.stop_ns(2) == pytest.approx(242.0)
+    fast = Timing(20.0, enable_low_ns=10.0)
+    assert (fast.rise_ns(1), fast.rise_ns(2)) == pytest.approx((30.0, 80.0))
+
+
+@pytest.mark.parametrize("enable_low_ns", [None, 10.0])
+def test_clock_source_follows_the_timing(enable_low_ns):
+    timing = Timing(10.0, enable_low_ns=enable_low_ns)
+    text = timing.clock(1.2, timing.stop_ns(3))
+    if enable_low_ns is None:
+        assert text == "pulse(0 1.2 10.0n 0.2n 0.2n 19.8n 100.0n)"
+        return
+    for index in range(4):
+        rise, fall = timing.rise_ns(index), timing.fall_ns(index)
+        assert value_at(text, rise - 0.05) == pytest.approx(0.0)
+        assert value_at(text, rise + 0.25) == pytest.approx(1.2)
+        assert value_at(text, fall - 0.05) == pytest.approx(1.2)
+        assert value_at(text, fall + 0.25) == pytest.approx(0.0)
+    assert value_at(text, timing.fall_ns(0) + 5.0) == pytest.approx(0.0)
+    assert pwl_points(text)[0][-1] < timing.stop_ns(3) + timing.period_ns
+
+
+@pytest.mark.parametrize("enable_low_ns", [None, 10.0])
+def test_each_level_holds_through_its_own_sampling_window(enable_low_ns):
+    timing = Timing(10.0, enable_low_ns=enable_low_ns)
     levels = [0.5, -0.25, 0.9]
     vinp, vinn = level_inputs(levels, timing, 0.5)
     for index, level in enumerate(levels):
@@ -69,10 +98,13 @@ def test_split_keeps_order_and_count():
 
 
 def conversion_table(count, timing, vdd=1.2):
-    time = np.arange(0.0, timing.stop_ns(count) + 0.05, 0.05) * 1e-9
-    phase = ((time * 1e9 - timing.lead_ns) % timing.period_ns)
-    clk = np.where((time * 1e9 >= timing.lead_ns) & (phase < timing.high_ns), vdd, 0.0)
-    table = {"time": time, "v(clk)": clk, "v(done)": np.where(phase > 60.0, vdd, 0.0)}
+    time = np.arange(0.0, timing.stop_ns(count) + 0.05, 0.05)
+    high = np.zeros_like(time, dtype=bool)
+    done = np.zeros_like(time, dtype=bool)
+    for index in range(count + 2):
+        high |= (time >= timing.rise_ns(index)) & (time < timing.fall_ns(index))
+        done |= (time >= timing.fall_ns(index) + 30.0) & (time < timing.rise_ns(index + 1))
+    table = {"time": time * 1e-9, "v(clk)": np.where(high, vdd, 0.0), "v(done)": np.where(done, vdd, 0.0)}
     table.update({f"v(d{bit})": np.zeros_like(time) for bit in range(10)})
     return table
 
@@ -81,8 +113,9 @@ class Run:
     vdd = 1.2
 
 
-def test_conversion_count_must_match():
-    timing = Timing(10.0)
+@pytest.mark.parametrize("enable_low_ns", [None, 10.0])
+def test_conversion_count_must_match(enable_low_ns):
+    timing = Timing(10.0, enable_low_ns=enable_low_ns)
     table = conversion_table(3, timing)
     assert len(conversions(table, timing, Run, 3)) == 3
     assert len(conversions(table, timing, Run, None)) == 3
