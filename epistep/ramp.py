@@ -31,9 +31,23 @@ def main(argv=None):
         lsb = 2 * environment.vref / 1024
 
         low_inputs, high_inputs = linearity.pass_one_inputs(LOW, HIGH, lsb)
-        first = convert(list(low_inputs) + list(high_inputs), timing, environment, "pass1-",
+        ends = list(low_inputs) + list(high_inputs)
+        first = convert(ends, timing, environment, "pass1-",
                         workers=arguments.workers, groups=min(2, arguments.groups))
         codes_one = [conversion.code for conversion in first]
+
+        # a late conversion voids both figures, so pass two would do no work for either row
+        late = validity.late(first, ends)
+        if late:
+            record = {"rate_msps": arguments.rate, "lsb_v": lsb, "first_window_ns": timing.window_ns(0),
+                      "pass_one": {"inputs": list(map(float, ends)), "codes": codes_one},
+                      "decide_ns": [conversion.decide_ns for conversion in first]}
+            (environment.folder / "ramp.json").write_text(json.dumps(record, indent=1))
+            for reason in late:
+                print(f"ramp: pass one {reason}", file=sys.stderr)
+            print("ramp: pass two not run, since no INL or decision time can be given", file=sys.stderr)
+            return 0
+
         line = linearity.fit_line(low_inputs, codes_one[:4], high_inputs, codes_one[4:])
 
         inputs, targets = linearity.pass_two_inputs(line, LOW, HIGH, count=LEVELS)

@@ -33,11 +33,8 @@ def stuck_bits(codes, bits=10):
     return stuck
 
 
-def problems(conversions, levels, bits=10):
-    """Reasons that a record's codes give no figure, or an empty list when they do.
-
-    levels holds the differential input (V) of each conversion, to name the late ones.
-    """
+def late(conversions, levels):
+    """Reasons naming each conversion whose DONE did not hold until the read, by index and input level (V)."""
     conversions = list(conversions)
     if not conversions:
         raise MeasurementError("no conversions in the record")
@@ -51,8 +48,17 @@ def problems(conversions, levels, bits=10):
         raise MeasurementError("not every input level is finite")
 
     count = len(conversions)
-    reasons = [f"conversion {index} of {count} ({level:+.6f} V) raised no DONE that held until the read, so its code is no code"
-               for index, (conversion, level) in enumerate(zip(conversions, levels)) if conversion.decide_ns is None]
-    reasons += [f"bit {bit} is {value} in every one of the {count} codes"
+    return [f"conversion {index} of {count} ({level:+.6f} V) raised no DONE that held until the read, so its code is no code"
+            for index, (conversion, level) in enumerate(zip(conversions, levels)) if conversion.decide_ns is None]
+
+
+def problems(conversions, levels, bits=10):
+    """Reasons that a record's codes give no figure, or an empty list when they do.
+
+    levels holds the differential input (V) of each conversion, to name the late ones.
+    """
+    conversions = list(conversions)
+    reasons = late(conversions, levels)
+    reasons += [f"bit {bit} is {value} in every one of the {len(conversions)} codes"
                 for bit, value in stuck_bits([conversion.code for conversion in conversions], bits)]
     return reasons

@@ -31,13 +31,31 @@ def test_clean_ramp_prints_both_figures(environment, monkeypatch, capsys):
     assert out.err == ""
 
 
-@pytest.mark.parametrize("late, index", [(("pass1-", 0), 0), (("pass2-", 31), 39)])
+@pytest.mark.parametrize("late, index", [(("pass2-", 0), 8), (("pass2-", 31), 39)])
 def test_late_conversion_withholds_the_figures(environment, monkeypatch, capsys, late, index):
     monkeypatch.setattr(ramp, "convert", converter(late={late}))
     assert ramp.main([]) == 0
     out = capsys.readouterr()
     assert figures(out.out) == {}
     assert f"ramp: conversion {index} of 40 (" in out.err
+
+
+@pytest.mark.parametrize("index", [0, 7])
+def test_late_pass_one_ends_the_ramp(environment, monkeypatch, capsys, index):
+    calls = []
+    convert = converter(late={("pass1-", index)})
+
+    def counted(levels, timing, environment, name, workers=1, groups=1):
+        calls.append(name)
+        return convert(levels, timing, environment, name)
+
+    monkeypatch.setattr(ramp, "convert", counted)
+    assert ramp.main([]) == 0
+    out = capsys.readouterr()
+    assert calls == ["pass1-"]
+    assert figures(out.out) == {}
+    assert f"ramp: pass one conversion {index} of 8 (" in out.err
+    assert "pass two not run" in out.err
 
 
 def test_dead_lsb_withholds_inl_alone(environment, monkeypatch, capsys):
