@@ -1,4 +1,4 @@
-CELLS := bootsw cdac drv cmp slice head refcap vddcap
+CELLS := bootsw cdac drv drvmid drvlow cmp slice head refcap vddcap
 KIT := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-plots sim sampler crossings unit signoff test clean
+.PHONY: all netlist layout layout-plots sim sampler drivers crossings unit signoff test clean
 
 all: netlist
 
@@ -49,6 +49,11 @@ sampler: build/netlist/bootsw.spice
 	signoff sim benches/sampler.toml sampler --corner tt
 	signoff sim benches/sampler.toml sampler --corner ss_cold
 	signoff sim benches/sampler.toml sampler --corner ff_hot
+
+drivers: build/netlist/cdac.spice build/netlist/drvmid.spice build/netlist/drvlow.spice
+	signoff sim benches/drivers.toml drivers --corner tt
+	signoff sim benches/drivers.toml drivers --corner ss_cold
+	signoff sim benches/drivers.toml drivers --corner ff_hot
 
 unit:
 	$(PYTHON) -m pytest -q tests

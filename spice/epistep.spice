@@ -29,38 +29,38 @@ xdp9p lpb9 p9p VREFP VREFN VDD VSS drv
 xdp9n ln9 p9n VREFP VREFN VDD VSS drv
 xdp8p lpb8 p8p VREFP VREFN VDD VSS drv
 xdp8n ln8 p8n VREFP VREFN VDD VSS drv
-xdp7p lpb7 p7p VREFP VREFN VDD VSS drv
-xdp7n ln7 p7n VREFP VREFN VDD VSS drv
-xdp6p lpb6 p6p VREFP VREFN VDD VSS drv
-xdp6n ln6 p6n VREFP VREFN VDD VSS drv
-xdp5p lpb5 p5p VREFP VREFN VDD VSS drv
-xdp5n ln5 p5n VREFP VREFN VDD VSS drv
-xdp4p lpb4 p4p VREFP VREFN VDD VSS drv
-xdp4n ln4 p4n VREFP VREFN VDD VSS drv
-xdp3p lpb3 p3p VREFP VREFN VDD VSS drv
-xdp3n ln3 p3n VREFP VREFN VDD VSS drv
-xdp2p lpb2 p2p VREFP VREFN VDD VSS drv
-xdp2n ln2 p2n VREFP VREFN VDD VSS drv
-xdp1p lpb1 p1p VREFP VREFN VDD VSS drv
+xdp7p lpb7 p7p VREFP VREFN VDD VSS drvmid
+xdp7n ln7 p7n VREFP VREFN VDD VSS drvmid
+xdp6p lpb6 p6p VREFP VREFN VDD VSS drvlow
+xdp6n ln6 p6n VREFP VREFN VDD VSS drvlow
+xdp5p lpb5 p5p VREFP VREFN VDD VSS drvlow
+xdp5n ln5 p5n VREFP VREFN VDD VSS drvlow
+xdp4p lpb4 p4p VREFP VREFN VDD VSS drvlow
+xdp4n ln4 p4n VREFP VREFN VDD VSS drvlow
+xdp3p lpb3 p3p VREFP VREFN VDD VSS drvlow
+xdp3n ln3 p3n VREFP VREFN VDD VSS drvlow
+xdp2p lpb2 p2p VREFP VREFN VDD VSS drvlow
+xdp2n ln2 p2n VREFP VREFN VDD VSS drvlow
+xdp1p lpb1 p1p VREFP VREFN VDD VSS drvlow
 
 * drivers, n array
 xdn9p lnb9 n9p VREFP VREFN VDD VSS drv
 xdn9n lp9 n9n VREFP VREFN VDD VSS drv
 xdn8p lnb8 n8p VREFP VREFN VDD VSS drv
 xdn8n lp8 n8n VREFP VREFN VDD VSS drv
-xdn7p lnb7 n7p VREFP VREFN VDD VSS drv
-xdn7n lp7 n7n VREFP VREFN VDD VSS drv
-xdn6p lnb6 n6p VREFP VREFN VDD VSS drv
-xdn6n lp6 n6n VREFP VREFN VDD VSS drv
-xdn5p lnb5 n5p VREFP VREFN VDD VSS drv
-xdn5n lp5 n5n VREFP VREFN VDD VSS drv
-xdn4p lnb4 n4p VREFP VREFN VDD VSS drv
-xdn4n lp4 n4n VREFP VREFN VDD VSS drv
-xdn3p lnb3 n3p VREFP VREFN VDD VSS drv
-xdn3n lp3 n3n VREFP VREFN VDD VSS drv
-xdn2p lnb2 n2p VREFP VREFN VDD VSS drv
-xdn2n lp2 n2n VREFP VREFN VDD VSS drv
-xdn1p lnb1 n1p VREFP VREFN VDD VSS drv
+xdn7p lnb7 n7p VREFP VREFN VDD VSS drvmid
+xdn7n lp7 n7n VREFP VREFN VDD VSS drvmid
+xdn6p lnb6 n6p VREFP VREFN VDD VSS drvlow
+xdn6n lp6 n6n VREFP VREFN VDD VSS drvlow
+xdn5p lnb5 n5p VREFP VREFN VDD VSS drvlow
+xdn5n lp5 n5n VREFP VREFN VDD VSS drvlow
+xdn4p lnb4 n4p VREFP VREFN VDD VSS drvlow
+xdn4n lp4 n4n VREFP VREFN VDD VSS drvlow
+xdn3p lnb3 n3p VREFP VREFN VDD VSS drvlow
+xdn3n lp3 n3n VREFP VREFN VDD VSS drvlow
+xdn2p lnb2 n2p VREFP VREFN VDD VSS drvlow
+xdn2n lp2 n2n VREFP VREFN VDD VSS drvlow
+xdn1p lnb1 n1p VREFP VREFN VDD VSS drvlow
 
 * split arrays
 xdacp topp p9p p9n p8p p8n p7p p7n p6p p6n p5p p5n p4p p4n p3p p3n p2p p2n p1p VREFN cdac

@@ -8,7 +8,7 @@ comparator's decision straight to the DAC drivers, and transmission gates keep e
 bit off the comparator outputs. There is no synthesized logic and no trim.
 
 ```
-VINP -> bootsw -> topp -- cdac P <- bottom plates <- drv (17) <- VREFP, VREFN, refcap
+VINP -> bootsw -> topp -- cdac P <- bottom plates <- drv, drvmid, drvlow (17) <- VREFP, VREFN, refcap
                    |                                    ^
                    +-> cmp (StrongARM) -> CP, CN -> slice 9 -> slice 8 -> ... -> slice 0
                    |        ^                          (one window open at a time)
@@ -120,6 +120,7 @@ Every command runs from the repository's root.
 | `make layout-plots` | draws `doc/plots/cmp_layout.png` and `doc/plots/slice_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make sim` | builds the netlists, runs the two-pass ramp of the whole converter at the typical corner, prints its codes and INL, and writes the transfer and one conversion's waveforms to `build/sim/*.png` |
 | `make sampler` | runs the sampling switch's own deck (`benches/sampler.sp`) at the three corners: on resistance over the input range, settling, droop, pedestal, power-down hold and the largest VGS, VGD and VDS |
+| `make drivers` | runs the settling deck of the drivers of bits 7 to 1 (`benches/drivers.sp`) at the three corners: the top-plate error at the end of each bit's slot, the bottom-plate error and the time to settle within 0.01 LSB |
 | `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`); the figures are kept in `doc/crossings.rst` |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
@@ -135,7 +136,9 @@ user and system time of the whole test.
 |---|---|---|
 | `bootsw` | 2 | bootstrapped NMOS sampling switch, minimum L |
 | `cdac` | 2 | split top-plate array of 512 cap_cmim units a side, one instance of m units a half-bit |
-| `drv` | 34 | inverting three-stage DAC driver, last stage between VREFP and VREFN |
+| `drv` | 8 | inverting three-stage DAC driver of bits 9 and 8, last stage between VREFP and VREFN |
+| `drvmid` | 4 | DAC driver of bit 7, one inverter between VREFP and VREFN with `drv`'s input size |
+| `drvlow` | 22 | DAC driver of bits 6 to 1, one small inverter between VREFP and VREFN |
 | `cmp` | 1 | StrongARM comparator with output inverters and the IDLE gate |
 | `slice` | 10 | window generator, DAC latch and code buffer of one bit |
 | `head` | 1 | CLK, EN and PD input stage, comparator clock with its settling delay, DONE buffer |
