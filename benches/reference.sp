@@ -71,35 +71,10 @@ xdn9n lp9 bnn9 vrefp vrefn vdd 0 drv
 xdn8p lnb8 bpn8 vrefp vrefn vdd 0 drv
 xdn8n lp8 bnn8 vrefp vrefn vdd 0 drv
 
-* dac arrays, bits 7 to 1 held at their reset levels
-xdacp topp bpp9 bnp9 bpp8 bnp8 bpp7 bnp7 bpp6 bnp6 bpp5 bnp5 bpp4 bnp4 bpp3 bnp3 bpp2 bnp2 bpp1 vrefn cdac
-xdacn topn bpn9 bnn9 bpn8 bnn8 bpn7 bnn7 bpn6 bnn6 bpn5 bnn5 bpn4 bnn4 bpn3 bnn3 bpn2 bnn2 bpn1 vrefn cdac
-rbpp7 bpp7 vrefp 20
-rbpp6 bpp6 vrefp 20
-rbpp5 bpp5 vrefp 20
-rbpp4 bpp4 vrefp 20
-rbpp3 bpp3 vrefp 20
-rbpp2 bpp2 vrefp 20
-rbpp1 bpp1 vrefp 20
-rbnp7 bnp7 vrefn 20
-rbnp6 bnp6 vrefn 20
-rbnp5 bnp5 vrefn 20
-rbnp4 bnp4 vrefn 20
-rbnp3 bnp3 vrefn 20
-rbnp2 bnp2 vrefn 20
-rbpn7 bpn7 vrefp 20
-rbpn6 bpn6 vrefp 20
-rbpn5 bpn5 vrefp 20
-rbpn4 bpn4 vrefp 20
-rbpn3 bpn3 vrefp 20
-rbpn2 bpn2 vrefp 20
-rbpn1 bpn1 vrefp 20
-rbnn7 bnn7 vrefn 20
-rbnn6 bnn6 vrefn 20
-rbnn5 bnn5 vrefn 20
-rbnn4 bnn4 vrefn 20
-rbnn3 bnn3 vrefn 20
-rbnn2 bnn2 vrefn 20
+* dac arrays, the bottom plates of bits 7 to 1 tied straight to the decoupled references, as
+* their held drivers leave them
+xdacp topp bpp9 bnp9 bpp8 bnp8 vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn cdac
+xdacn topn bpn9 bnn9 bpn8 bnn8 vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn cdac
 
 * held sample of +0.25 V, so that the msb decides 1 and the second decision 0
 .param vp = {vcm + 0.125} vn = {vcm - 0.125}
