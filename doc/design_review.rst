@@ -6,7 +6,9 @@ come from the first review of the architecture. R13 and R14 come from a second r
 of the plan and the specification. R15 to R24 come from a review of the first cut (its
 netlists, benches, measurement code and documents), R25 to R27 from the simulations
 that chose the integration setting, and R28 and R29 from the extraction of the drawn
-comparator and slice. R26 adds a cell to the architecture and waits for the
+comparator and slice. R30 to R38 come from a review of the drawn core (its netlists,
+schematics, layout scripts, benches, pending list and documents, with a timed clean-clone
+run of CI). R26 adds a cell to the architecture and waits for the
 same review as the plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -289,3 +291,88 @@ row says so and the item stands in ``signoff/pending``.
      - ``delay`` bench with the drawn slice at every corner (``slice`` and ``epistep``
        configurations); ``ramp`` decisions at every corner with both cells drawn (71.1 ns at
        ss_cold in the clean-clone run of commit 5e3d767).
+   * - R30
+     - serious
+     - ``signoff run`` on the comparator's and the slice's configurations left logic_delay
+       open although it was met (263.7 ps at ss_cold with both cells extracted), because
+       the delay deck held the head, the drivers, the array and the decoupling cells, which
+       were not drawn, and a row of kind analog counts as extracted only when every cell of
+       its bench is drawn.
+     - ``drv`` drawn in Magic (``layout/drv.tcl``). One short delay deck of drawn cells and
+       kit parts alone: the comparator, the ten slices and the eight drivers of bits 9 and 8,
+       the array's half-bits as the kit capacitors of the cdac netlist, the decoupling as
+       its kit capacitors and resistor, and CLKC made from the slices' WAIT request by kit
+       cells with a kit RC settling delay (``doc/notes/delay-deck.rst``). The same deck in
+       the epistep, cmp, slice and new drv configurations. The head's request path and its
+       fast-corner settling delay stay covered by the converter benches.
+     - logic_delay met at every corner in all four configurations with no pending row, and
+       the planted fault ``arm_without_idle`` caught by the short deck ({R30}).
+   * - R31
+     - serious
+     - A clean-clone ``.ci/run`` of commit f11eb59 held to 2 cores took 100.6 minutes, with
+       too little headroom for the model's block runs under the 120 minutes of CI.
+     - The budget kept bench by bench. The drivers of bits 7 to 1 reduced to one inverter
+       (R32). The short delay deck. Runs that do no work for a row taken out: the idle
+       80 ns after the CLK fall that takes EN in (the ramp and the sine start their first
+       sampling window 10 ns after it), the wake's two extra power-down periods before the
+       release, and the ramp's second pass once a late conversion of the first pass has
+       voided both of its figures.
+     - CPU time printed by ``.ci/run`` and recorded in the README with each bench's share
+       ({R31}).
+   * - R32
+     - minor
+     - The lower bits' drivers switched about 80 fF of their own charge to move one 2 fF
+       unit, drew about 11 uA at 10 MS/s and held 156 of the 803 transistors that every
+       conversion evaluates.
+     - ``drv`` kept for bits 9 and 8, ``drvmid`` (one inverter with ``drv``'s input) for
+       bit 7 and ``drvlow`` (one inverter of half that width) for bits 6 to 1, each between
+       VREFP and VREFN. Settling in each bit's slot checked by ``benches/drivers.sp`` at
+       every corner, worst 0.008 LSB at the slot's end (bit 7 at ff_hot,
+       ``doc/notes/driver-sizing.rst``).
+     - Current row at tt (85.54 uA before, {R32}); decisions and ramp_inl at every corner;
+       16% less CPU time per conversion in the sine bench at tt.
+   * - R33
+     - minor
+     - Decisions take 71.1 ns at ss_cold with the core drawn, so the 80 ns row keeps 11%,
+       and the head's settling delay of 4.2 ns every bit is most of a bit cycle.
+     - None now, since the row is met. The next step is a settling delay that tracks the
+       bit's weight, aimed at 40 ns at ss_cold.
+     - decisions row at every corner ({R33}).
+   * - R34
+     - minor
+     - The array is one ``cap_cmim`` of m units a half-bit, so a mismatch run of the
+       converter would move a whole half-bit by one unit's sigma.
+     - Accepted: no converter bench sets samples. The model, still to come, draws every
+       unit on its own.
+     - The model's mismatch draws, not built yet (``signoff/pending``).
+   * - R35
+     - minor
+     - The sampler's VGS and VGD reach 1.331 V and 1.334 V at ff_hot for tens of ps at clock
+       edges, over the 1.32 V budget.
+     - Accepted after three resizings, as a pending row with its attempts.
+     - ``make sampler`` at ff_hot; ``sampler_stress`` in ``signoff/pending``.
+   * - R36
+     - minor
+     - The delay deck held the bottom plates of bits 7 to 1 at their references through
+       ideal 20 ohm resistors standing in for the drivers.
+     - In the short deck and in the reference bench these bottom plates tie straight to the
+       decoupled reference nodes, as a held driver leaves them, and the decks say so.
+     - ``delay`` and ``reference`` benches.
+   * - R37
+     - minor
+     - Budgets that the drawn core overtook: the wake, the logic delay at ss_cold, the
+       top-plate droop at ff_hot and the cost of a conversion.
+     - Corrected in the architecture's budget table. Every row still holds with its margin.
+     - wake, logic_delay and ramp_inl at every corner and the README's simulation-time
+       table.
+   * - R38
+     - serious
+     - At 20 MS/s none of the ramp's 40 conversions raised a DONE that held until the read,
+       so bit 0 was never decided, yet the ramp printed 0.5 LSB. The end fit takes in a stuck
+       bit, so a dead LSB also passed ramp_inl and sine_tt.
+     - A conversion whose DONE did not hold until the read gives no code, so neither the
+       ramp's INL nor the sine's SNDR is printed, and both fail when any bit keeps one value
+       over the record (``epistep/validity.py``).
+     - Unit tests of both judgements and of the benches' decisions (a stuck bit 0, a stuck
+       bit 9 at either value, a late conversion first and last, a late first pass);
+       ramp_20msps now reads unmet at tt ({R38}).

@@ -20,7 +20,7 @@ def plot_transfer(record, path):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     top.plot(second["inputs"], second["codes"], "o", markersize=3)
     top.set_ylabel("code")
-    top.set_title(f"ramp at {record['corner']}, {record['rate_msps']:g} MS/s (transistors, comparator and slice extracted)")
+    top.set_title(f"ramp at {record['corner']}, {record['rate_msps']:g} MS/s (cmp, slice and drv extracted)")
     bottom.stem(second["inputs"], error)
     bottom.axhline(1.0, color="red", linewidth=0.8)
     bottom.axhline(-1.0, color="red", linewidth=0.8)
@@ -52,7 +52,7 @@ def plot_conversion(table, start, period_ns, path):
     axes[2].set_ylim(-60, 60)
     axes[2].set_ylabel("residue (mV)")
     axes[2].set_xlabel("time (ns)")
-    axes[0].set_title("one conversion (transistors, comparator and slice extracted)")
+    axes[0].set_title("one conversion (cmp, slice and drv extracted)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

@@ -64,17 +64,19 @@ conversion of its first pass-two run.
 
 ## Layout
 
-The comparator and the slice are drawn in Magic by the short scripts `layout/cmp.tcl` and
-`layout/slice.tcl`, which place the PDK's transistor generators and wire them by hand.
-`make layout` writes their GDS to `build/gds/`, and `make layout-plots` draws the pictures
-below from it. Both cells pass the PDK's DRC decks, with the recommended rules that hold the
-latch-up and wide-metal spacing rules, and match their schematics in LVS. Every bench that
-holds them simulates their extracted netlists (capacitance only).
+The comparator, the slice and the driver of bits 9 and 8 are drawn in Magic by the short
+scripts `layout/cmp.tcl`, `layout/slice.tcl` and `layout/drv.tcl`, which place the PDK's
+transistor generators and wire them by hand. `make layout` writes their GDS to `build/gds/`,
+and `make layout-plots` draws the pictures below from it. The three cells pass the PDK's DRC
+decks, with the recommended rules that hold the latch-up and wide-metal spacing rules, and
+match their schematics in LVS. Every bench that holds them simulates their extracted netlists
+(capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices | Matching |
 |---|---|---|---|---|
 | `cmp` | 14.96 x 12.26 | 183.4 | 19, and 2 dummies | input pair as four 1.5/0.4 um fingers a side in ABBA order with a shorted dummy at each end; latch, reset devices and output inverters mirrored about the centre line, cross-coupled by short poly straps; the IDLE NOR split so that CP and CN see equal loads |
 | `slice` | 23.25 x 13.68 | 318.1 | 43 | the two DAC latch halves with their transmission gates mirrored about the VDD rail |
+| `drv` | 7.80 x 6.90 | 53.8 | 6, the output pair as five fingers each | none needed |
 
 The ten slices stack into one column, 23.25 um x 136.8 um (3,181 um2), with no space between
 them. CP, CN, IDLE, RST, WAIT, VDD and VSS run through every slice as full-height Metal3
@@ -87,8 +89,18 @@ window-opening logic takes 65 um x 35 um (2,275 um2) for all ten bits in 65 nm, 
 um2 for the ten slices here in SG13G2 (Lu, Fan, Sun, Li and Zhou, "A fast low power
 window-opening logic for high speed SAR ADC", IEICE Electronics Express 11 (2014), Section 4).
 
+The driver's six devices stand in two rows, NMOS below and PMOS above, with every gate joined
+in poly across the gap between the rows and each stage's drains joined through it in Metal1.
+The two small inverter stages sit on the left in the VDD well. The output PMOS (15/0.13 um as
+five fingers of 3 um) has its own N-well on VREFP, and the output NMOS (5/0.13 um as five
+fingers of 1 um) sits beneath it with its sources on a VREFN bar. IN enters on Metal2 at the
+left edge beside the first gate contact, and OUT leaves on a 0.8 um Metal3 strip along the
+right edge, which takes a wide run to the array. The extraction gives 8.2 fF of wiring, 0.4 fF
+of it on IN. The drivers of bits 7 to 1 stay on their schematics.
+
 ![comparator layout](doc/plots/cmp_layout.png)
 ![slice layout](doc/plots/slice_layout.png)
+![driver layout](doc/plots/drv_layout.png)
 
 ## Pins
 
@@ -115,9 +127,9 @@ Every command runs from the repository's root.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds every netlist from the xschem sources and both layouts, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws the comparator and the slice in Magic from `layout/*.tcl` into `build/gds/` |
-| `make layout-plots` | draws `doc/plots/cmp_layout.png` and `doc/plots/slice_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make test` | builds every netlist from the xschem sources and the three layouts, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the comparator, the slice and the MSB driver in Magic from `layout/*.tcl` into `build/gds/` |
+| `make layout-plots` | draws `doc/plots/cmp_layout.png`, `doc/plots/slice_layout.png` and `doc/plots/drv_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make sim` | builds the netlists, runs the two-pass ramp of the whole converter at the typical corner, prints its codes and INL, and writes the transfer and one conversion's waveforms to `build/sim/*.png` |
 | `make sampler` | runs the sampling switch's own deck (`benches/sampler.sp`) at the three corners: on resistance over the input range, settling, droop, pedestal, power-down hold and the largest VGS, VGD and VDS |
 | `make drivers` | runs the settling deck of the drivers of bits 7 to 1 (`benches/drivers.sp`) at the three corners: the top-plate error at the end of each bit's slot, the bottom-plate error and the time to settle within 0.01 LSB |
@@ -146,8 +158,8 @@ user and system time of the whole test.
 | `vddcap` | 1 | supply decoupling, 5 pF |
 
 The leaf cells are drawn xschem schematics in `xschem/`, with the reason for each size beside its
-device. The comparator and the slice are also drawn in Magic (see Layout). Only the regular array is typed out, by `scripts/gen_cdac.py`, which is committed beside
-its output. `make netlist` builds the SPICE netlists from the schematics. The converter above them
+device. The comparator, the slice and `drv` are also drawn in Magic (see Layout). Only the regular
+array is typed out, by `scripts/gen_cdac.py`, which is committed beside its output. `make netlist` builds the SPICE netlists from the schematics. The converter above them
 is the hand-written netlist `spice/epistep.spice`, which also carries the estimated loads of the
 wires outside the drawn cells, grouped by the block that drives each net. `benches/fixture.spice` places the converter in its
 bench: the input and clock through 50 ohm, each reference through 20 ohm and 1 nH, the supply
@@ -167,7 +179,7 @@ way are noted in `doc/notes/`.
 | `ramp20` | command `epistep.ramp --rate 20` | the converter at 20 MS/s with 10 ns sampling | ramp_20msps |
 | `sine` | command `epistep.sine` | the converter, 32 points with 15 cycles at -1 dBFS | sine_tt, current |
 | `wake` | command `epistep.wake` | the converter woken from power-down by PD released 2 ns before a CLK fall and by EN raised 1 ns after one | wake |
-| `delay` | deck `benches/delay.sp` | cmp, head, slices 9 and 8 (slices 7 to 0 as unarmed loads), the drivers of bits 9 and 8 and both arrays, with the held sample set on the floating top plates, run with both signs | logic_delay |
+| `delay` | deck `benches/delay.sp` | drawn cells and kit parts alone: cmp, slices 9 and 8 (slices 7 to 0 as unarmed loads), the drivers of bits 9 and 8, both arrays as kit capacitors, the decoupling as kit parts, CLKC from the window request through kit cells, with the held sample set on the floating top plates, run with both signs | logic_delay, in all four configurations |
 | `offset` | deck `benches/offset.sp` | cmp, trip point from a coarse and a fine differential ramp | offset, offset_sigma |
 | `bootstart` | deck `benches/bootstart.sp` | one bootstrapped switch started from power-down, one array half and the comparator as load | sampler_start (project row) |
 | `noise` | deck `benches/noise.sp` | cmp held mid-integration, input-referred density from `.noise` integrated over 1/(2 T_int), an estimate | comparator_noise (project row) |
@@ -180,7 +192,14 @@ line (half-integer codes), so an error below 1 LSB reads 0.5 and one above reads
 converter therefore reads 0.5. The decision time runs from CLK falling at its pin to the DONE
 rise that stays high until the code is read, worst over every conversion of the ramp, and a
 conversion without such a rise leaves the row unmeasured. The benches read D 1 ns before each
-CLK rise.
+CLK rise. Each ramp and sine run starts its first sampling window 10 ns after the CLK fall that
+takes EN in,
+so it spends no idle period before its first conversion.
+
+A conversion whose DONE did not hold until the read gives no code. The ramp then prints no INL
+and the sine no SNDR, and both print no figure when any bit keeps one value over the whole
+record, because the end fit would take in a stuck bit's bias. A late conversion in the ramp's
+first pass ends the ramp there, since neither the INL nor the decision time can then be given.
 
 The current row counts the mean current delivered by the VDD and VREFP sources over whole
 conversions after start-up. The VREFN source takes the reference current back, and the sine
@@ -189,6 +208,11 @@ bench prints its mean beside the total (`i_vrefn_ua`, negative as it sinks).
 The delay bench runs the held sample once with each sign, so that bit 9 is decided through CP
 and bit 8 through CN, then the mirror image. The figure is the worst latch or driver-input edge
 of both runs, and it is printed only when both decisions are right and the unarmed latches held.
+It holds only drawn cells and kit parts, so that the row is judged on the extracted netlists in
+every configuration. The head is replaced by kit cells that make CLKC from the slices' WAIT
+request in the same order of events, with a settling delay from a kit resistor and capacitor
+(`doc/notes/delay-deck.rst`). The head's own request path and settling delay are covered by
+the converter benches.
 
 The wake bench checks every code that DONE flags after the release against the codes that its
 0.85 V input can give in a range shrunk to 1.95 Vpp, with 2 LSB for offset. It fails on any DONE
@@ -198,7 +222,7 @@ that follows the first DONE, so a wake that works costs one conversion.
 Three planted faults, each a patch applied by `signoff run` to a copy, show that the checks
 catch a slip. `arm_without_idle` (the set node of the slice's arming stack strapped to VSS in
 `layout/slice.tcl`, so that the next slice arms without waiting for CP and CN to be low) must fail
-logic_delay. `boost_cap_on_vss` (the boost capacitor's bottom plate on VSS, a patch of
+logic_delay in the short delay deck. `boost_cap_on_vss` (the boost capacitor's bottom plate on VSS, a patch of
 `xschem/bootsw.sch`) must fail sampler_start. `latch_gates_own_side` (the gates of the
 comparator's latch nmos on their own side's track in `layout/cmp.tcl`, so that the pair is no
 longer cross-coupled) must fail LVS of the comparator's configuration.
