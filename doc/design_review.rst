@@ -306,7 +306,9 @@ row says so and the item stands in ``signoff/pending``.
        the epistep, cmp, slice and new drv configurations. The head's request path and its
        fast-corner settling delay stay covered by the converter benches.
      - logic_delay met at every corner in all four configurations with no pending row, and
-       the planted fault ``arm_without_idle`` caught by the short deck ({R30}).
+       the planted fault ``arm_without_idle`` caught by the short deck (141.9, 264.1 and 86.1 ps at tt, ss_cold and ff_hot and SIGNOFF PASS in the
+       comparator's, the slice's and the driver's configurations, clean-clone run of commit
+       dbb75e8).
    * - R31
      - serious
      - A clean-clone ``.ci/run`` of commit f11eb59 held to 2 cores took 100.6 minutes, with
@@ -318,7 +320,8 @@ row says so and the item stands in ``signoff/pending``.
        release, and the ramp's second pass once a late conversion of the first pass has
        voided both of its figures.
      - CPU time printed by ``.ci/run`` and recorded in the README with each bench's share
-       ({R31}).
+       (137 CPU-minutes in the clean-clone run of commit dbb75e8, against 223 on commit
+       5e3d767).
    * - R32
      - minor
      - The lower bits' drivers switched about 80 fF of their own charge to move one 2 fF
@@ -329,15 +332,17 @@ row says so and the item stands in ``signoff/pending``.
        VREFP and VREFN. Settling in each bit's slot checked by ``benches/drivers.sp`` at
        every corner, worst 0.008 LSB at the slot's end (bit 7 at ff_hot,
        ``doc/notes/driver-sizing.rst``).
-     - Current row at tt (85.54 uA before, {R32}); decisions and ramp_inl at every corner;
-       16% less CPU time per conversion in the sine bench at tt.
+     - Current row at tt (85.54 uA before, 74.90 uA in the clean-clone run of commit
+       dbb75e8); decisions and ramp_inl at every corner; 16% less CPU time per conversion
+       in the sine bench at tt.
    * - R33
      - minor
      - Decisions take 71.1 ns at ss_cold with the core drawn, so the 80 ns row keeps 11%,
        and the head's settling delay of 4.2 ns every bit is most of a bit cycle.
      - None now, since the row is met. The next step is a settling delay that tracks the
        bit's weight, aimed at 40 ns at ss_cold.
-     - decisions row at every corner ({R33}).
+     - decisions row at every corner (70.8 ns at ss_cold in the clean-clone run of commit
+       dbb75e8).
    * - R34
      - minor
      - The array is one ``cap_cmim`` of m units a half-bit, so a mismatch run of the
@@ -375,4 +380,5 @@ row says so and the item stands in ``signoff/pending``.
        over the record (``epistep/validity.py``).
      - Unit tests of both judgements and of the benches' decisions (a stuck bit 0, a stuck
        bit 9 at either value, a late conversion first and last, a late first pass);
-       ramp_20msps now reads unmet at tt ({R38}).
+       ramp_20msps now reads unmet at tt (no figure in the clean-clone run of commit
+       dbb75e8, where every conversion of the first pass was late).

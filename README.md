@@ -18,37 +18,46 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 5e3d767 (empty HOME,
-`../shared` beside it), in which `signoff run` ended SIGNOFF OPEN on each of the three
-configurations and all three planted faults were caught. The comparator and the slice are
-simulated from their extracted layouts (capacitance only) in every bench that holds them, and
-every other block from its schematic with the estimated wire loads, under the one integration
+Every figure below comes from one clean-clone run of `.ci/run` on commit dbb75e8 (empty HOME,
+`../shared` beside it). In it `signoff run` ended SIGNOFF PASS on the comparator's, the slice's
+and the driver's configurations and SIGNOFF OPEN on the converter's, and all three planted
+faults were caught. The comparator, the slice and the driver of bits 9 and 8 are simulated
+from their extracted layouts (capacitance only) in every bench that holds them, and every
+other block from its schematic with the estimated wire loads, under the one integration
 setting (`method=trap reltol=3e-4 xmu=0.45`, converter-level and offset steps at most 0.1 ns).
-Signoff prints such a row as met on the schematic, because not every block of its bench is
-drawn.
+Signoff prints a row of the converter's configuration as met on the schematic, because not
+every block of its bench is drawn. The delay bench holds drawn cells and kit parts alone, so
+the kind-analog configurations judge logic_delay on the extracted netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlists | Status |
 |---|---|---|---|---|---|---|
-| logic_delay, CP or CN to driver input (ps) | at most 400 | 142.4 | 263.7 | 87.3 | cmp and slice extracted | met |
-| logic_delay in `signoff/cmp.toml` (ps) | at most 400 | 142.4 | 263.7 | 87.3 | cmp and slice extracted | met; open in signoff, head, drv, cdac, refcap and vddcap undrawn |
-| logic_delay in `signoff/slice.toml` (ps) | at most 400 | 140.3 | 251.0 | 86.9 | slice extracted | met; open in signoff, as above and cmp on its schematic |
-| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 42.2 | 71.1 | 29.8 | cmp and slice extracted | met |
-| ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | cmp and slice extracted | met (0.5 is the reading of an error below 1 LSB) |
-| wake, first valid code after release (ns) | at most 1000 | 241.0 | 268.5 | 228.6 | cmp and slice extracted | met |
-| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 85.54 | | | cmp and slice extracted | met (VREFN sinks 12.57) |
-| sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 61.17 | | | cmp and slice extracted | met |
+| logic_delay, CP or CN to driver input (ps) | at most 400 | 141.9 | 264.1 | 86.1 | cmp, slice and drv extracted | met, signed off in `signoff/cmp.toml`, `signoff/slice.toml` and `signoff/drv.toml` |
+| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 42.2 | 70.8 | 29.7 | cmp, slice and drv extracted | met |
+| ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | cmp, slice and drv extracted | met (0.5 is the reading of an error below 1 LSB) |
+| wake, first valid code after release (ns) | at most 1000 | 241.0 | 268.5 | 228.6 | cmp, slice and drv extracted | met |
+| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 74.90 | | | cmp, slice and drv extracted | met (VREFN sinks 10.14) |
+| sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 61.57 | | | cmp, slice and drv extracted | met |
 | sndr_model (dB) | at least 55 | | | | model | pending, model not built |
 | model_agree (LSB) | at most 1 | | | | model | pending, model not built |
 | offset, no mismatch (mV, reported) | none | 0.463 | 0.363 | 0.563 | cmp extracted | reported |
 | offset_sigma, 30 samples (mV, reported) | none | 4.64 | 4.51 | 4.75 | cmp extracted | reported |
-| ramp_20msps (LSB, stretch) | at most 1 | 0.5 | | | cmp and slice extracted | met |
+| ramp_20msps (LSB, stretch) | at most 1 | none | | | cmp, slice and drv extracted | unmet: every conversion of pass one is late |
 | sampler_start (mV, project row) | at most 0.98 | 0.00057 | 0.00021 | 0.0062 | cmp extracted | met |
 | comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.264 | 0.160 | 0.369 | cmp extracted | met |
-| reference_settle (mV, project row) | at most 0.5 | 0.138 | 0.099 | 0.236 | cmp and slice extracted | met |
+| reference_settle (mV, project row) | at most 0.5 | 0.137 | 0.099 | 0.228 | cmp, slice and drv extracted | met |
 | comparator_balance, margin (mV, project row) | at least 150 | 324.6 | 443.7 | 221.8 | cmp extracted | met |
 
-The drawn cells cost time. On schematics (commit 70548a6) the decisions took 37.9, 61.9 and
-27.2 ns and the logic delay was 129.1, 222.7 and 82.0 ps, and the current was 77.87 uA
+The stretch row reads unmet at 20 MS/s. With 10 ns of sampling, the decisions get 40 ns,
+and the conversion takes 42.2 ns at tt at 10 MS/s, so none of the eight conversions of the
+ramp's first pass raised a DONE that held until the read, and their bit 0 was never decided.
+Such codes are no codes, so the ramp gives no figure and stops after its first pass. Before
+that rule, the same ramp printed 0.5 LSB from codes whose bit 0 was stuck at 0 (design review,
+R38). The row needs the faster settling delay that the design review names under R33.
+
+The driver change took the current at tt from 85.54 uA (clean-clone run of commit 5e3d767)
+to 74.90 uA, because the drivers of bits 7 to 1 no longer switch the gate charge of a
+three-stage driver (`doc/notes/driver-sizing.rst`). On schematics (commit 70548a6) the
+decisions took 37.9, 61.9 and 27.2 ns and the logic delay was 129.1, 222.7 and 82.0 ps
 (`doc/notes/conversion-wiring.rst`). The drawn comparator has a systematic offset of about
 0.4 mV, against -0.04 mV on its schematic.
 
@@ -229,35 +238,49 @@ longer cross-coupled) must fail LVS of the comparator's configuration.
 
 ## Simulation time
 
-The run above took 2,141 s of wall time and 13,357 s of user time (223 CPU-minutes) on an
+The run above took 1,286 s of wall time and 8,229 s of user time (137 CPU-minutes) on an
 8-core machine, as `.ci/run` printed it. The converter-level conversion is the costly unit, and
 the benches below split their records over single-threaded ngspice runs, each in its own
 folder. A converter run waits for a free core before it starts, so runs of benches that signoff
 starts together do not share a core. The table sums the time that ngspice reported, or that each
 deck took, over the runs of each bench. Those are wall times of runs that mostly had a core
-each, and they add up to 15,209 s.
+each, and they add up to 9,383 s.
 
 | Bench | Runs | tt (s) | ss_cold (s) | ff_hot (s) | Share |
 |---|---|---|---|---|---|
-| ramp | 2 of 4 and 4 of 8 conversions a corner | 2,500 | 2,613 | 2,569 | 51% |
-| sine | 4 of 8 conversions | 1,983 | | | 13% |
-| ramp20 | 2 of 4 and 4 of 8 conversions | 1,765 | | | 12% |
-| wake | 2 cases a corner, each to its first valid code | 399 | 381 | 349 | 7% |
-| offset | nominal and 30 mismatch samples a corner | 302 | 304 | 306 | 6% |
-| delay, in the three configurations | 2 signs a corner each | 496 | 477 | 469 | 9% |
-| reference | 2 board sources a corner | 80 | 83 | 84 | 2% |
-| balance, noise, bootstart | one run a corner each | 13 | 18 | 16 | under 1% |
+| ramp | 2 of 4 and 4 of 8 conversions a corner | 1,847 | 1,818 | 1,626 | 56% |
+| sine | 4 of 8 conversions | 1,640 | | | 17% |
+| ramp20 | 2 of 4 conversions, pass one alone (see Results) | 295 | | | 3% |
+| wake | 2 cases a corner, each to its first valid code | 180 | 188 | 184 | 6% |
+| offset | nominal and 30 mismatch samples a corner | 226 | 273 | 290 | 8% |
+| delay, in the four configurations and the arming fault | 2 signs a corner each | 180 | 182 | 168 | 6% |
+| reference | 2 board sources a corner | 81 | 79 | 76 | 3% |
+| balance, noise, bootstart | one run a corner each | 18 | 16 | 17 | under 1% |
 
-DRC, LVS and extraction of both cells take about 10 s a configuration. The extracted cells made
-the converter benches 6 to 19% dearer than on schematics, and the two kind-analog configurations add
-six delay runs, so CI rose from 185 CPU-minutes (commit 70548a6) to 223. The rows need 192
-conversions (ramp and ramp20 at 40 each a corner, sine at 32), about 190 CPU-minutes alone, so
-CI stays over its budget of 150 CPU-minutes (`signoff/pending`). The first cut used 375.
-Runs of eight conversions, a wake that stops at its first valid code, the halved offset ramp
-and the sampler fault on its own short bench brought it to 278 (commit 678ba77), and the
-0.1 ns step limit took it back to 303 (commit 58f789d). reltol 3e-4, which converges once
-every step is limited to 0.1 ns, gave 203 (commit 8c88c5b), and the array as one instance of
-m units a half-bit 201 (commit 949c230). Less damping (`xmu=0.45`), which keeps decision times
-within 0.5% of gear at reltol 1e-4, cost 216 (commit f8f2657), and converter runs that wait
-for a free core brought it to 185 (commit 70548a6). On 2 cores CI would take about 112 minutes.
-The trials behind these steps are in `doc/notes/integration-setting.rst`.
+DRC, LVS and extraction of the three cells take about 10 s a configuration. The clean-clone
+run of commit 5e3d767 used 223 CPU-minutes. Four changes brought it to 137:
+
+- The drivers of bits 7 to 1 are single inverters, which takes 104 of the 855 transistors
+  that every conversion evaluates with the drawn cells, and 16% of the CPU time of a
+  conversion in the sine bench (`doc/notes/driver-sizing.rst`).
+- The delay deck holds the drawn cells and kit parts alone and starts its conversion at
+  once. One of its runs takes 30 to 54 s against about 160 s for the deck that held the head
+  and the converter's blocks, though it now runs in four configurations and the arming fault.
+- The ramp and the sine start their first sampling window 10 ns after the CLK fall that takes
+  EN in, instead of a whole period later, and the wake's release follows the first whole
+  period instead of the third. Those periods did no work for any row.
+- The ramp gives no figure once a conversion of its first pass is late, so it runs no second
+  pass then. At 20 MS/s every first-pass conversion is late. A ramp20 that met its row would
+  add its second pass, 32 conversions or about 25 CPU-minutes.
+
+Before them, the first cut used 375 CPU-minutes. Runs of eight conversions, a wake that stops
+at its first valid code, the halved offset ramp and the sampler fault on its own short bench
+brought it to 278 (commit 678ba77), and the 0.1 ns step limit took it back to 303 (commit
+58f789d). reltol 3e-4, which converges once every step is limited to 0.1 ns, gave 203 (commit
+8c88c5b), and the array as one instance of m units a half-bit 201 (commit 949c230). Less
+damping (`xmu=0.45`), which keeps decision times within 0.5% of gear at reltol 1e-4, cost 216
+(commit f8f2657), and converter runs that wait for a free core brought it to 185 (commit
+70548a6). The drawn comparator and slice took it to 223 (commit 5e3d767). On 2 cores the run
+above would take about 70 minutes of the 120 that CI allows, which leaves the model room
+within the budget of 200 CPU-minutes. The trials behind these steps are in
+`doc/notes/integration-setting.rst`.
