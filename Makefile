@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # magic leaves no error status, so a layout counts only when its script wrote the GDS
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/gds/$* && mkdir -p build/gds/$*
 	@rm -f $@
 	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
