@@ -14,23 +14,26 @@ ss_bcs_cold   ss         1.08 V  -40 C   bcs
 ff_wcs_hot    ff         1.32 V  85 C    wcs
 ============  =========  ======  ======  ========
 
-The comparator and the slice are simulated from their extracted layouts, as in CI. The
-delay bench ran on commit 5e3d767, and the other benches on commit bd9849b, whose cells,
-decks and configuration are those of 5e3d767. All ran under the one integration setting of CI (``method=trap reltol=3e-4
-xmu=0.45``). The sampler bench ran on schematics on commit 58f789d at reltol 1e-4, the setting
+The comparator, the slice and the driver of bits 9 and 8 are simulated from their extracted
+layouts, as in CI. The delay, reference and wake benches ran on commit 4b8f7f8, whose cells,
+decks and configuration are those of the clean-clone run of dbb75e8 in the README, with the
+short delay deck of drawn cells, the drivers sized by weight and the wake released after the
+first whole period. The offset, noise, balance and bootstart benches ran on commit bd9849b,
+whose comparator and decks have not changed since. All ran under the one integration setting
+of CI (``method=trap reltol=3e-4 xmu=0.45``). The sampler bench ran on schematics on commit 58f789d at reltol 1e-4, the setting
 that its deck keeps for its peaks of a few tens of ps (``doc/notes/integration-setting.rst``),
 and the sampling switch has not changed since.
 
 =========================================  ==========  ===========  ===========  ===========
 Figure                                     Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
 =========================================  ==========  ===========  ===========  ===========
-logic_delay, extracted (ps)                400         129.4        266.1        87.3
+logic_delay, extracted (ps)                400         128.9        266.3        86.1
 offset, no mismatch (mV)                   reported    0.563        0.363        0.563
 comparator noise, estimate (mV rms)        0.4         0.338        0.160        0.369
-reference settling (mV)                    0.5         0.136        0.100        0.279
+reference settling (mV)                    0.5         0.132        0.100        0.273
 comparator balance margin (mV)             150         224.6        443.7        221.8
 sampler start-up error (mV)                0.98        0.006        0.00014      0.006
-wake (ns)                                  1000        239.4        266.6        230.1
+wake (ns)                                  1000        239.3        266.6        230.0
 sampler Ron max (ohm)                      reported    108.2        147.7        66.8
 sampler settling (uV)                      reported    10.8         1.0          13.4
 sampler droop (mV)                         reported    0.681        0.0003       0.728
@@ -47,5 +50,5 @@ Every block works at every crossing, and every row of the specification and of t
 configuration is met there. The sampler's VGS and VGD at ff_wcs_hot exceed the device stress
 budget by the same margin as at ff_hot, where the supply is also 1.32 V. That item stands in
 ``signoff/pending`` with its three attempts (``doc/notes/sampler-stress.rst``). The reference
-settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.279 mV, against
-0.174 mV with 1 ohm and 3 nH).
+settles slowest at ff_wcs_hot, with the board source of 20 ohm and 1 nH (0.273 mV, against
+0.166 mV with 1 ohm and 3 nH).
