@@ -230,9 +230,9 @@ row says so and the item stands in ``signoff/pending``.
      - CPU time printed by ``.ci/run`` and recorded in the README: 278 CPU-minutes on
        commit 678ba77, 303 on commit 58f789d after the 0.1 ns step limit (R27), 203 on
        commit 8c88c5b, 201 on commit 949c230, 216 on commit f8f2657 with ``xmu=0.45``, and
-       185 on commit 70548a6, where each converter run waits for a free core. It stays over
-       the 150-minute budget, under the 200 that a 2-core machine needs, and is listed in
-       ``signoff/pending``.
+       185 on commit 70548a6, where each converter run waits for a free core, then 223 with
+       the comparator and slice drawn (commit 5e3d767) and 137 on commit dbb75e8 (R31), within
+       the 150-minute aim, so the item has left ``signoff/pending``.
    * - R25
      - serious
      - The head's settling-delay nodes swung to 1.78 V and -0.60 V on every bit, because

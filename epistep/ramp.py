@@ -35,13 +35,13 @@ def main(argv=None):
         first = convert(ends, timing, environment, "pass1-",
                         workers=arguments.workers, groups=min(2, arguments.groups))
         codes_one = [conversion.code for conversion in first]
+        record = {"rate_msps": arguments.rate, "lsb_v": lsb, "first_window_ns": timing.window_ns(0),
+                  "pass_one": {"inputs": list(map(float, ends)), "codes": codes_one},
+                  "decide_ns": [conversion.decide_ns for conversion in first]}
 
         # a late conversion voids both figures, so pass two would do no work for either row
         late = validity.late(first, ends)
         if late:
-            record = {"rate_msps": arguments.rate, "lsb_v": lsb, "first_window_ns": timing.window_ns(0),
-                      "pass_one": {"inputs": list(map(float, ends)), "codes": codes_one},
-                      "decide_ns": [conversion.decide_ns for conversion in first]}
             (environment.folder / "ramp.json").write_text(json.dumps(record, indent=1))
             for reason in late:
                 print(f"ramp: pass one {reason}", file=sys.stderr)
@@ -55,18 +55,16 @@ def main(argv=None):
                          workers=arguments.workers, groups=arguments.groups)
         codes_two = [conversion.code for conversion in second]
         figure = linearity.inl(codes_two, targets)
-        problems = validity.problems(first + second, list(low_inputs) + list(high_inputs) + list(inputs))
+        problems = validity.problems(first + second, ends + list(inputs))
     except (SimulationError, MeasurementError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
 
-    record = {
-        "rate_msps": arguments.rate, "lsb_v": lsb, "first_window_ns": timing.window_ns(0),
-        "pass_one": {"inputs": list(map(float, low_inputs)) + list(map(float, high_inputs)), "codes": codes_one},
+    record.update({
         "line": {"offset": line.offset, "gain": line.gain},
         "pass_two": {"inputs": list(map(float, inputs)), "targets": list(map(float, targets)), "codes": codes_two},
         "decide_ns": [conversion.decide_ns for conversion in first + second],
-    }
+    })
     (environment.folder / "ramp.json").write_text(json.dumps(record, indent=1))
 
     for level, target, code in zip(inputs, targets, codes_two):

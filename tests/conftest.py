@@ -29,3 +29,8 @@ def environment(tmp_path, monkeypatch):
     bench = Environment(vdd=1.2, vref=1.0, vcm=0.6, header="", netlist="", folder=tmp_path)
     monkeypatch.setattr(Environment, "from_signoff", classmethod(lambda cls: bench))
     return bench
+
+
+def figures(text):
+    """The `name = number` lines that a bench printed."""
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from epistep import ramp
+from conftest import figures
 from epistep.capture import Conversion
 
 LSB = 2.0 / 1024
@@ -17,10 +18,6 @@ def converter(late=(), mask=1023):
                 for index, code in enumerate(codes)]
 
     return convert
-
-
-def figures(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
 
 
 def test_clean_ramp_prints_both_figures(environment, monkeypatch, capsys):

@@ -4,6 +4,7 @@ import pytest
 
 from epistep import sine
 
+from conftest import figures
 from epistep.capture import Conversion
 from epistep.converter import Timing, split
 from epistep.sine import CYCLES, PHASE_DEGREES, POINTS, amplitude, current_window, sample_levels, signal_frequency, weighted_mean
@@ -114,10 +115,6 @@ def sine_runs(late=(), mask=1023):
         return [(conversions, 80.0, -20.0, POINTS)]
 
     return in_parallel
-
-
-def figures(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
 
 
 def test_clean_sine_prints_every_figure(environment, monkeypatch, capsys):

@@ -37,6 +37,7 @@ Slot
 
 A bit's slot runs from its first latch output edge (LP or LN falling through VDD/2) to the
 next rise of CLKC. One-conversion runs of the converter at each corner with the new drivers
+(commit b6ac63e)
 (input +0.3 V, code 668), written like the converter benches' runs with the latch outputs and
 the bottom plates saved as well, gave the same slot for every bit to within 0.06 ns, since
 CLKC falls a fixed time after the latch resolves and the head's settling delay follows. The
@@ -55,7 +56,7 @@ ff_hot  2.23 to 2.27 ns 2.22 ns or more 2.2 ns
 Settling
 --------
 
-``benches/drivers.sp`` (``make drivers``) drives both arrays with the drivers of bits 7 to 1,
+``benches/drivers.sp`` (``make drivers``, run at every corner on commit b6ac63e) drives both arrays with the drivers of bits 7 to 1,
 takes the latch outputs from kit inverters and the references from ideal sources, and ties
 the bottom plates of bits 9 and 8 to their reset levels. Each bit decides in turn, and the
 deck reads the differential top plate at the end of the slot against its level 9 ns after
@@ -88,8 +89,8 @@ Current and simulation time
 ---------------------------
 
 The sine bench at tt (``signoff sim signoff/epistep.toml sine --corner tt``) was run on this
-machine on the base of the change (commit f11eb59) and with the change. Its 32 conversions
-run as four ngspice runs of eight conversions at once. The CPU time is the user time of the
+machine on the base of the change (commit f11eb59) and with the change (commit b6ac63e). Its
+32 conversions run as four ngspice runs of eight conversions at once. The CPU time is the user time of the
 whole command as bash's ``time`` printed it (the two extractions and Python included), and
 the analysis time is the sum of what the four runs logged. The machine carried other work
 during both runs.
@@ -124,7 +125,7 @@ ramp, whose levels are held during sampling, does not see it.
 Converter
 ---------
 
-The ramp with the new drivers (``signoff sim signoff/epistep.toml ramp``) decided within
+The ramp with the new drivers (``signoff sim signoff/epistep.toml ramp`` on commit b6ac63e) decided within
 71.343 ns at ss_cold and 29.714 ns at ff_hot, and read an INL of 0.5 LSB at both, which is
 the reading of an error below 1 LSB. The clean-clone run of commit 5e3d767 (README, Results)
 gave 71.1 ns and 29.8 ns with the old drivers, and only documents changed between that commit

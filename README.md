@@ -192,7 +192,7 @@ way are noted in `doc/notes/`.
 | `offset` | deck `benches/offset.sp` | cmp, trip point from a coarse and a fine differential ramp | offset, offset_sigma |
 | `bootstart` | deck `benches/bootstart.sp` | one bootstrapped switch started from power-down, one array half and the comparator as load | sampler_start (project row) |
 | `noise` | deck `benches/noise.sp` | cmp held mid-integration, input-referred density from `.noise` integrated over 1/(2 T_int), an estimate | comparator_noise (project row) |
-| `reference` | deck `benches/reference.sp` | the delay bench's cells with refcap, MSB and second decision, board sources of 1 ohm and 3 nH and of 20 ohm and 1 nH a pin | reference_settle (project row) |
+| `reference` | deck `benches/reference.sp` | cmp, head, the ten slices, the drivers of bits 9 and 8, both arrays, refcap and vddcap, MSB and second decision, board sources of 1 ohm and 3 nH and of 20 ohm and 1 nH a pin | reference_settle (project row) |
 | `balance` | deck `benches/balance.sp` | cmp alone on residues from 1 mV down to 0 V, the level that CP and CN reach together against the threshold of the slice pulldown behind them | comparator_balance (project row) |
 
 Pass one of the ramp converts each end level (+-0.94 V) four times at quarter-LSB offsets, and
