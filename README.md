@@ -241,7 +241,9 @@ longer cross-coupled) must fail LVS of the comparator's configuration.
 The run above took 1,286 s of wall time and 8,229 s of user time (137 CPU-minutes) on an
 8-core machine, as `.ci/run` printed it. A second clean-clone run, on commit 72b7b21, whose
 changes after dbb75e8 touch documents, plot titles and a layout script whose GDS is unchanged,
-gave the same figures in 1,308 s of wall time and 8,155 s of user time. The converter-level conversion is the costly unit, and
+gave the same figures in 1,308 s of wall time and 8,155 s of user time, and a third, on commit
+7949cb9, which also builds the ramp's record once and moves a test helper, gave them again in
+1,220 s and 7,640 s (127 CPU-minutes). The converter-level conversion is the costly unit, and
 the benches below split their records over single-threaded ngspice runs, each in its own
 folder. A converter run waits for a free core before it starts, so runs of benches that signoff
 starts together do not share a core. The table sums the time that ngspice reported, or that each
