@@ -81,7 +81,7 @@ xdacn topn bpn9 bnn9 bpn8 bnn8 vrefp vrefn vrefp vrefn vrefp vrefn vrefp vrefn v
 .ic v(topp)={vp} v(topn)={vn}
 
 .control
-save v(clkc) v(cp) v(cn) v(vrefp) v(vrefn) v(vddsource)
+save v(clk) v(clkc) v(cp) v(cn) v(vrefp) v(vrefn) v(vddsource)
 let errors = vector(2)
 let index = 0
 while index < 2
@@ -113,6 +113,19 @@ while index < 2
   echo "$source source: vrefp - vrefn from $&lowest to $&highest V during the second decision, settled at $&settled V"
   set figure = err_{$source}_mv
   echo "$figure = $&error"
+
+  * the model's bit cycle: clk falling to the first clkc rise, and the msb decision to the next rise
+  meas tran ending when v(clk)=half fall=2
+  meas tran decided_msb when either=half rise=1
+  let start = 1e9*(first - ending)
+  let msb = 1e9*(decided_msb - first)
+  let gap = 1e9*(second - decided_msb)
+  set figure = start_{$source}_ns
+  echo "$figure = $&start"
+  set figure = msb_{$source}_ns
+  echo "$figure = $&msb"
+  set figure = gap_{$source}_ns
+  echo "$figure = $&gap"
   let errors[index] = error
   let index = index + 1
 end

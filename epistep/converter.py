@@ -226,12 +226,14 @@ def conversions(table, timing, environment, count):
     return found
 
 
-def arguments(description, argv, groups="runs that the record is split into"):
-    """Options shared by the converter-level benches."""
+def arguments(description, argv, groups="runs that the record is split into", extra=()):
+    """Options shared by the converter-level benches, and on/off flags of a bench's own."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--rate", type=float, default=10.0, help="conversion rate in MS/s")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--groups", type=int, default=1, help=groups)
+    for flag, text in extra:
+        parser.add_argument(flag, action="store_true", help=text)
     return parser.parse_args(argv)
 
 

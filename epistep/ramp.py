@@ -1,11 +1,15 @@
 """Two-pass ramp of the whole converter, run by signoff as a command bench."""
 
 import json
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from epistep import linearity, validity
 from epistep.converter import ENABLE_LOW_NS, arguments as converter_arguments, Environment, SimulationError, Timing, convert
 from epistep.waves import MeasurementError
+from model import agreement, blocks
+from model.errors import ParameterError
 
 # ends inside the range that a 2% top-plate parasitic leaves
 LOW, HIGH = -0.94, 0.94
@@ -23,10 +27,21 @@ def decision_time(found):
 
 
 def main(argv=None):
-    arguments = converter_arguments(__doc__, argv, groups="runs that pass two is split into")
+    arguments = converter_arguments(__doc__, argv, groups="runs that pass two is split into",
+                                    extra=[("--model", "compare the codes with the model's at this corner")])
+    with ThreadPoolExecutor(1) as pool:
+        return ramp(arguments, pool)
 
+
+def ramp(arguments, pool):
     try:
         environment = Environment.from_signoff()
+
+        # the model's block runs go alongside pass one
+        model = None
+        if arguments.model:
+            model = pool.submit(blocks.measure, environment, os.environ.get("SIGNOFF_CORNER", ""),
+                                float(os.environ["SIGNOFF_TEMP"]), 2)
         timing = Timing(arguments.rate, enable_low_ns=ENABLE_LOW_NS)
         lsb = 2 * environment.vref / 1024
 
@@ -56,8 +71,15 @@ def main(argv=None):
         codes_two = [conversion.code for conversion in second]
         figure = linearity.inl(codes_two, targets)
         problems = validity.problems(first + second, ends + list(inputs))
-    except (SimulationError, MeasurementError) as error:
+
+        if model is not None:
+            parameters, _ = model.result()
+            compared = agreement.compare(parameters, inputs, second, arguments.rate)
+    except (SimulationError, MeasurementError, ParameterError) as error:
         print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    except KeyError as missing:
+        print(f"ramp: {missing.args[0]} is not set: run this through signoff", file=sys.stderr)
         return 1
 
     record.update({
@@ -65,6 +87,8 @@ def main(argv=None):
         "pass_two": {"inputs": list(map(float, inputs)), "targets": list(map(float, targets)), "codes": codes_two},
         "decide_ns": [conversion.decide_ns for conversion in first + second],
     })
+    if model is not None:
+        record["pass_two"]["model_codes"] = compared.codes
     (environment.folder / "ramp.json").write_text(json.dumps(record, indent=1))
 
     for level, target, code in zip(inputs, targets, codes_two):
@@ -73,6 +97,14 @@ def main(argv=None):
         print(f"ramp: {problem}", file=sys.stderr)
     if not problems:
         print(f"inl_lsb = {figure:.3f}")
+
+    if model is not None:
+        print(f"model and transistors compared on {compared.count} of {len(inputs)} codes of pass two "
+              f"(model at {parameters.corner}, no mismatch and no noise)")
+        if compared.count:
+            print(f"model_lsb = {compared.largest:.1f}")
+        else:
+            print("ramp: no valid code to compare with the model", file=sys.stderr)
 
     try:
         print(f"t_decide_ns = {decision_time(first + second):.3f}")
