@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-plots sim sampler drivers crossings unit signoff test clean
+.PHONY: all netlist layout layout-plots sim sampler drivers crossings unit signoff test datasheet clean
 
 all: netlist
 
@@ -54,6 +54,11 @@ drivers: build/netlist/cdac.spice build/netlist/drvmid.spice build/netlist/drvlo
 	signoff sim benches/drivers.toml drivers --corner tt
 	signoff sim benches/drivers.toml drivers --corner ss_cold
 	signoff sim benches/drivers.toml drivers --corner ff_hot
+
+# the datasheet's figure tables and plots from the signoff run of a checkout (this one by default)
+RUN ?= .
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -138,14 +138,15 @@ def input_source(name, signal, start):
             f"v{name}up {name}_source {name}_signal pwl(0 {-start:.9f} {POWER_UP_NS}n 0)"]
 
 
-def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extra=(), analysis=None):
+def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extra=(), analysis=None,
+         converter=None, probes=()):
     """A deck of the converter in its bench, powered up from zero; start holds the inputs' values at time zero."""
     vdd = environment.vdd
     lines = [
         "* epistep in its bench",
         f".include {environment.header}",
         f".include {environment.netlist}",
-        f".include {ROOT / 'spice' / 'epistep.spice'}",
+        f".include {converter or ROOT / 'spice' / 'epistep.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         f"vclk clk_source 0 {timing.clock(vdd, stop_ns)}",
         f"ven en_source 0 {en or f'pwl(0 0 5n {vdd})'}",
@@ -153,14 +154,14 @@ def deck(environment, timing, stop_ns, vinp, vinn, start, en=None, pd=None, extr
         *input_source("vinp", vinp, start[0]),
         *input_source("vinn", vinn, start[1]),
         *extra,
-        ".save " + " ".join(PROBES),
+        ".save " + " ".join(PROBES + tuple(probes)),
         ".control",
         "rusage time",
         *(analysis or [transient(stop_ns)]),
         "rusage time",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt " + " ".join(PROBES),
+        "wrdata waves.txt " + " ".join(PROBES + tuple(probes)),
         ".endc",
         ".end",
     ]

@@ -21,7 +21,11 @@ def plot_transfer(record, path):
     top.plot(second["inputs"], second["codes"], "o", markersize=3)
     top.set_ylabel("code")
     top.set_title(f"ramp at {record['corner']}, {record['rate_msps']:g} MS/s (cmp, slice and drv extracted)")
-    bottom.stem(second["inputs"], error)
+    bottom.stem(second["inputs"], error, label="transistors")
+    if "model_codes" in second:
+        model = [code - target for code, target in zip(second["model_codes"], second["targets"])]
+        bottom.plot(second["inputs"], model, "x", color="black", label="model")
+        bottom.legend(loc="upper right", fontsize=7)
     bottom.axhline(1.0, color="red", linewidth=0.8)
     bottom.axhline(-1.0, color="red", linewidth=0.8)
     bottom.set_ylabel("code - line (LSB)")

@@ -4,7 +4,7 @@ import math
 import sys
 
 from epistep import spectrum, supply, validity
-from epistep.converter import ENABLE_LOW_NS, arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
+from epistep.converter import ENABLE_LOW_NS, ROOT, arguments as converter_arguments, Environment, SimulationError, Timing, conversions, deck, in_parallel, run_ngspice, split
 from epistep.waves import MeasurementError
 
 POINTS = 32
@@ -57,6 +57,11 @@ def main(argv=None):
         frequency = signal_frequency(CYCLES, POINTS, arguments.rate)
         peak = amplitude(LEVEL_DBFS, environment.vref)
 
+        # each group's supply current through a metered copy of the converter's netlist
+        metered, meters = supply.metered((ROOT / "spice" / "epistep.spice").read_text())
+        converter = environment.folder / "epistep_metered.spice"
+        converter.write_text(metered)
+
         # each run starts its sine where its first sample falls in the whole record
         def one(item):
             index, samples = item
@@ -66,22 +71,24 @@ def main(argv=None):
             text = deck(environment, timing, timing.stop_ns(len(samples)),
                         source.format(environment.vcm, peak, frequency, phase),
                         source.format(environment.vcm, -peak, frequency, phase),
-                        (environment.vcm + offset, environment.vcm - offset))
+                        (environment.vcm + offset, environment.vcm - offset), converter=converter, probes=meters)
             table = run_ngspice(text, environment.folder / f"sine{index}")
             found = conversions(table, timing, environment, len(samples))
             start, stop = current_window(timing, len(samples))
             drawn = supply.mean_current_ua(table, DRAWN, start, stop)
             returned = supply.mean_current_ua(table, RETURN, start, stop)
-            return found, drawn, returned, len(samples)
+            groups = [supply.mean_current_ua(table, meter, start, stop) for meter in meters]
+            return found, drawn, returned, len(samples), groups
 
         results = in_parallel(one, list(enumerate(split(list(range(POINTS)), arguments.groups))), arguments.workers)
-        record = [conversion for found, _, _, _ in results for conversion in found]
+        record = [conversion for found, *_ in results for conversion in found]
         codes = [conversion.code for conversion in record]
         problems = validity.problems(record, sample_levels(timing, peak, frequency, POINTS))
         sndr = None if problems else spectrum.sndr_db(codes, CYCLES)
-        counts = [count for _, _, _, count in results]
-        drawn = weighted_mean([value for _, value, _, _ in results], counts)
-        returned = weighted_mean([value for _, _, value, _ in results], counts)
+        counts = [result[3] for result in results]
+        drawn = weighted_mean([result[1] for result in results], counts)
+        returned = weighted_mean([result[2] for result in results], counts)
+        groups = [weighted_mean([result[4][index] for result in results], counts) for index in range(len(meters))]
     except (SimulationError, MeasurementError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
@@ -94,6 +101,9 @@ def main(argv=None):
     print(f"i_total_ua = {drawn:.2f}")
     # vrefn delivers a negative current: it takes back the reference current
     print(f"i_vrefn_ua = {returned:.2f}")
+    for meter, current in zip(meters, groups):
+        name = meter.split("vmeter_")[1].rstrip(")")
+        print(f"i_{name}_ua = {current:.2f}")
     return 0
 
 

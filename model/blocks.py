@@ -131,7 +131,7 @@ def decision_stimulus(vdd, vcm, offset_v):
     stop = len(inputs) * CLOCK_NS
     lines = [f"vinp inpsource 0 pwl({inp})", f"vinn innsource 0 pwl({inn})",
              f"vclkc clkcsource 0 pulse(0 {vdd} {CLOCK_DELAY_NS}n 100p 100p {CLOCK_HIGH_NS}n {CLOCK_NS}n)",
-             ".control", f"tran 10p {stop:.3f}n 0 20p",
+             ".control", f"tran 20p {stop:.3f}n 0 50p",
              "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt v(clkc) v(cp) v(cn)", ".endc"]
     return inputs, lines
 

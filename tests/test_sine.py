@@ -11,6 +11,11 @@ from epistep.sine import CYCLES, PHASE_DEGREES, POINTS, amplitude, current_windo
 from epistep.validity import problems
 from epistep.waves import MeasurementError
 
+# supply current of each group in the order that the converter's netlist names them
+GROUPS = [10.0, 20.0, 5.0, 30.0, 8.0]
+BLOCKS = {"i_head_ua": "10.00", "i_sampler_ua": "20.00", "i_comparator_ua": "5.00", "i_slices_ua": "30.00",
+          "i_drivers_ua": "8.00"}
+
 
 def test_full_scale_is_two_vref_peak_to_peak():
     # each side swings vref/2 at full scale, so the difference swings 2 vref peak to peak
@@ -112,7 +117,7 @@ def sine_runs(late=(), mask=1023):
 
     def in_parallel(function, items, workers):
         conversions, _ = sine_record(late, mask)
-        return [(conversions, 80.0, -20.0, POINTS)]
+        return [(conversions, 80.0, -20.0, POINTS, GROUPS)]
 
     return in_parallel
 
@@ -121,7 +126,8 @@ def test_clean_sine_prints_every_figure(environment, monkeypatch, capsys):
     monkeypatch.setattr(sine, "in_parallel", sine_runs())
     assert sine.main([]) == 0
     out = capsys.readouterr()
-    assert set(figures(out.out)) == {"sndr_db", "i_total_ua", "i_vrefn_ua"}
+    assert set(figures(out.out)) == {"sndr_db", "i_total_ua", "i_vrefn_ua", *BLOCKS}
+    assert figures(out.out)["i_slices_ua"] == "30.00"
     assert out.err == ""
 
 
@@ -135,14 +141,14 @@ def test_sine_keeps_its_current_without_sndr(environment, monkeypatch, capsys, l
     monkeypatch.setattr(sine, "in_parallel", sine_runs(late, mask))
     assert sine.main([]) == 0
     out = capsys.readouterr()
-    assert figures(out.out) == {"i_total_ua": "80.00", "i_vrefn_ua": "-20.00"}
+    assert figures(out.out) == {"i_total_ua": "80.00", "i_vrefn_ua": "-20.00", **BLOCKS}
     assert reason in out.err
 
 
 def test_non_integer_code_is_a_bench_error(environment, monkeypatch, capsys):
     conversions, _ = sine_record()
     conversions[5] = Conversion(conversions[5].rise_ns, 511.5, True, 37.0)
-    monkeypatch.setattr(sine, "in_parallel", lambda function, items, workers: [(conversions, 80.0, -20.0, POINTS)])
+    monkeypatch.setattr(sine, "in_parallel", lambda function, items, workers: [(conversions, 80.0, -20.0, POINTS, GROUPS)])
     assert sine.main([]) == 1
     out = capsys.readouterr()
     assert figures(out.out) == {}

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from epistep import supply
 from epistep.supply import mean_current_ua
 from epistep.waves import MeasurementError
 
@@ -39,3 +40,35 @@ def test_window_between_samples():
 def test_rejects(columns, start, stop, message):
     with pytest.raises(MeasurementError, match=message):
         mean_current_ua(waves(), columns, start, stop)
+
+
+NETLIST = """.subckt epistep VINP VDD VSS
+xhead CLK EN PD wait eno0 samp sampb rst start clkc DONE VDD VSS head
+xswp VINP topp samp sampb PD VDD VSS bootsw
+xcmp topp topn clkc cp cn idle VDD VSS cmp
+xs9 cp cn idle start eno9 rst wait lp9 ln9 lpb9 lnb9 D9 VDD VSS slice
+xdp9p lpb9 p9p VREFP VREFN VDD VSS drv
+xdp7p lpb7 p7p VREFP VREFN VDD VSS drvmid
+xdp6p lpb6 p6p VREFP VREFN VDD VSS drvlow
+xvdd VDD VSS vddcap
+.ends
+"""
+
+
+def test_metered_netlist_feeds_each_group_through_its_own_meter():
+    text, meters = supply.metered(NETLIST)
+    assert meters == ["i(v.xadc.vmeter_head)", "i(v.xadc.vmeter_sampler)", "i(v.xadc.vmeter_comparator)",
+                      "i(v.xadc.vmeter_slices)", "i(v.xadc.vmeter_drivers)"]
+    lines = text.splitlines()
+    assert "xcmp topp topn clkc cp cn idle vdd_comparator VSS cmp" in lines
+    assert "xdp6p lpb6 p6p VREFP VREFN vdd_drivers VSS drvlow" in lines
+    assert "xvdd VDD VSS vddcap" in lines
+    assert lines.index("vmeter_drivers vdd_drivers VDD 0") < lines.index(".ends")
+    assert text.count("vmeter_") == 5
+
+
+def test_metered_netlist_refuses_an_instance_without_its_supply_pins_last():
+    with pytest.raises(MeasurementError, match="xcmp"):
+        supply.metered(NETLIST.replace("cp cn idle VDD VSS cmp", "cp cn idle VSS VDD cmp"))
+    with pytest.raises(MeasurementError, match="no instance of comparator"):
+        supply.metered(NETLIST.replace("xcmp topp topn clkc cp cn idle VDD VSS cmp\n", ""))
