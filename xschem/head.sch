@@ -110,8 +110,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3560 3340 0 0 {name=M99 l=0.13u w=0.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 3340 0 0 {name=M100 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 3460 0 0 {name=M101 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 3340 0 0 {name=M102 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 3460 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3340 0 0 {name=M104 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 3460 0 0 {name=M103 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3340 0 0 {name=M104 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5340 3460 0 0 {name=M105 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5340 3340 0 0 {name=M106 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clock, power-down and enable inputs} -40 -400 0 0 0.4 0.4 {}
@@ -948,8 +948,10 @@ N 5060 3400 5300 3400 {}
 C {lab_wire.sym} 5200 3400 0 0 {name=l189 lab=donen}
 N 5360 3400 5600 3400 {}
 C {opin.sym} 5600 3400 0 0 {name=p11 lab=DONE}
-T {M103, M104: minimum
-load on slice 0} 4980 3530 0 0 0.18 0.18 {}
+T {M103, M104: long channel,
+so DONE rises about 0.2 ns
+after D0 (set-up for a
+receiver clocked by DONE)} 4980 3530 0 0 0.18 0.18 {}
 T {M105, M106: one cell
 input and wire} 5280 3660 0 0 0.18 0.18 {}
 C {iopin.sym} -160 -300 0 0 {name=p12 lab=VDD}
