@@ -20,6 +20,12 @@ from epistep.sine import CYCLES as SINE_CYCLES  # noqa: E402
 from model.errors import ParameterError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# what each row's figure is simulated on; every other row runs the converter or a block on transistors
+CONVERTER = "transistors, cmp, slice and drv extracted"
+ORIGIN = {"sndr_model": "model", "model_agree": "model against transistors", "logic_delay": "extracted",
+          "comparator_noise": "estimate from .noise, cmp extracted", "offset": "transistors, cmp extracted",
+          "offset_sigma": "transistors, cmp extracted", "comparator_balance": "transistors, cmp extracted",
+          "sampler_start": "transistors, cmp extracted", "setup_time": "transistors, cmp and slice extracted"}
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+\d.eE]+)$", re.M)
 
 
@@ -125,7 +131,7 @@ def tables(spec, run_name):
         for corner in CORNERS:
             hit = [entry for entry in entries if entry["where"].split(",")[0] == corner]
             cells.append(f"{float(hit[0]['value']):.4g}" if hit else "")
-        origin = "model" if name == "sndr_model" else entries[0]["netlist"]
+        origin = ORIGIN.get(name, CONVERTER)
         rows.append([name, *cells, entries[0]["unit"], origin])
 
     # figures of the model
@@ -154,6 +160,8 @@ def tables(spec, run_name):
         current_rows.append([label, f"{sine[name]:.2f}"])
     reference = -sine["i_vrefn_ua"]
     current_rows.append(["reference, through the drivers into the array", f"{reference:.2f}"])
+    rest = sine["i_total_ua"] - reference - sum(sine[name] for name, _ in blocks)
+    current_rows.append(["rest of VDD (decoupling's charge over the record)", f"{rest:.2f}"])
     current_rows.append(["total from VDD and VREFP", f"{sine['i_total_ua']:.2f}"])
     power_w = sine["i_total_ua"] * 1e-6 * 1.2
     enob = model["tt"]["enob_median_bits"]

@@ -143,6 +143,7 @@ Every command runs from the repository's root.
 | `make sampler` | runs the sampling switch's own deck (`benches/sampler.sp`) at the three corners: on resistance over the input range, settling, droop, pedestal, power-down hold and the largest VGS, VGD and VDS |
 | `make drivers` | runs the settling deck of the drivers of bits 7 to 1 (`benches/drivers.sp`) at the three corners: the top-plate error at the end of each bit's slot, the bottom-plate error and the time to settle within 0.01 LSB |
 | `make crossings` | runs each block's shortest bench once at the crossings of the specification's ranges that CI does not run (`benches/crossings.toml`); the figures are kept in `doc/crossings.rst` |
+| `make datasheet` | writes the datasheet's figure tables (`doc/datasheet_figures.rst`) and its plots in `doc/plots/` from the `signoff run` of a checkout (`RUN=path`, this one by default) |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice, xschem, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its
@@ -175,7 +176,9 @@ bench: the input and clock through 50 ohm, each reference through 20 ohm and 1 n
 through 1 ohm, and every output into a standard-cell input. The Python package `epistep/` writes
 and runs the converter-level benches and holds the measurement code (code capture, decision
 time, the two-pass INL, SNDR, mean current and the wake judgement), each part with unit tests in
-`tests/`.
+`tests/`. The Python package `model/` is the converter's model (see `doc/datasheet.rst`, section
+Model), with its own block decks in `model/decks/` and unit tests in `tests/test_model.py`. The
+datasheet is `doc/datasheet.rst`.
 
 The design review and its findings are in `doc/design_review.rst`. Design failures met along the
 way are noted in `doc/notes/`.
@@ -184,9 +187,9 @@ way are noted in `doc/notes/`.
 
 | Bench | Kind | What it runs | Rows |
 |---|---|---|---|
-| `ramp` | command `epistep.ramp` | the converter, two-pass 32-point ramp at 10 MS/s | decisions, ramp_inl, model_agree |
+| `ramp` | command `epistep.ramp --model` | the converter, two-pass 32-point ramp at 10 MS/s, and the model's block runs at the same corner for its codes on pass two | decisions, ramp_inl, model_agree |
 | `ramp20` | command `epistep.ramp --rate 20` | the converter at 20 MS/s with 10 ns sampling | ramp_20msps |
-| `sine` | command `epistep.sine` | the converter, 32 points with 15 cycles at -1 dBFS | sine_tt, current |
+| `sine` | command `epistep.sine` | the converter, 32 points with 15 cycles at -1 dBFS, with each block's supply current read through a metered copy of the converter's netlist | sine_tt, current |
 | `wake` | command `epistep.wake` | the converter woken from power-down by PD released 2 ns before a CLK fall and by EN raised 1 ns after one | wake |
 | `delay` | deck `benches/delay.sp` | drawn cells and kit parts alone: cmp, slices 9 and 8 (slices 7 to 0 as unarmed loads), the drivers of bits 9 and 8, both arrays as kit capacitors, the decoupling as kit parts, CLKC from the window request through kit cells, with the held sample set on the floating top plates, run with both signs | logic_delay, in all four configurations |
 | `offset` | deck `benches/offset.sp` | cmp, trip point from a coarse and a fine differential ramp | offset, offset_sigma |
@@ -194,6 +197,8 @@ way are noted in `doc/notes/`.
 | `noise` | deck `benches/noise.sp` | cmp held mid-integration, input-referred density from `.noise` integrated over 1/(2 T_int), an estimate | comparator_noise (project row) |
 | `reference` | deck `benches/reference.sp` | cmp, head, the ten slices, the drivers of bits 9 and 8, both arrays, refcap and vddcap, MSB and second decision, board sources of 1 ohm and 3 nH and of 20 ohm and 1 nH a pin | reference_settle (project row) |
 | `balance` | deck `benches/balance.sp` | cmp alone on residues from 1 mV down to 0 V, the level that CP and CN reach together against the threshold of the slice pulldown behind them | comparator_balance (project row) |
+| `model` | command `model.bench` | the Python model at each corner from its own block runs (the array netlist, `.ac` of the array and the top-plate parasitic, the sampling switch's pedestal and tracking delay, the offset, noise and reference benches, the comparator's decision time), 100 fixed-seed mismatch draws of a 1024-point sine with 509 cycles at -1 dBFS | sndr_model |
+| `setup` | deck `benches/setup.sp` | head, cmp and the ten slices, slice 0 deciding both signs, D0 and DONE into standard-cell inputs | none, the D-to-DONE set-up time for the datasheet |
 
 Pass one of the ramp converts each end level (+-0.94 V) four times at quarter-LSB offsets, and
 the line passes through the two mean codes. Pass two places its 32 levels at code edges of that
@@ -228,13 +233,15 @@ The wake bench checks every code that DONE flags after the release against the c
 before the release. Its record runs to 1 us past the release, and ngspice halts it at the read
 that follows the first DONE, so a wake that works costs one conversion.
 
-Three planted faults, each a patch applied by `signoff run` to a copy, show that the checks
+Four planted faults, each a patch applied by `signoff run` to a copy, show that the checks
 catch a slip. `arm_without_idle` (the set node of the slice's arming stack strapped to VSS in
 `layout/slice.tcl`, so that the next slice arms without waiting for CP and CN to be low) must fail
 logic_delay in the short delay deck. `boost_cap_on_vss` (the boost capacitor's bottom plate on VSS, a patch of
 `xschem/bootsw.sch`) must fail sampler_start. `latch_gates_own_side` (the gates of the
 comparator's latch nmos on their own side's track in `layout/cmp.tcl`, so that the pair is no
-longer cross-coupled) must fail LVS of the comparator's configuration.
+longer cross-coupled) must fail LVS of the comparator's configuration. `cdac_bus_width` (the unit
+count of each half-bit held in seven bits in `scripts/gen_cdac.py`, so both halves of bit 9 get
+127 units instead of 128 and codes 510 to 513 go missing) must fail sndr_model in the model bench.
 
 ## Simulation time
 
