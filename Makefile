@@ -77,7 +77,7 @@ clean:
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_hot
-CROSSING_BENCHES := delay offset noise reference balance sampler bootstart wake
+CROSSING_BENCHES := delay offset noise reference balance sampler bootstart wake setup
 crossings: netlist layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \

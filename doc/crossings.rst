@@ -22,7 +22,8 @@ first whole period. The offset, noise, balance and bootstart benches ran on comm
 whose comparator and decks have not changed since. All ran under the one integration setting
 of CI (``method=trap reltol=3e-4 xmu=0.45``). The sampler bench ran on schematics on commit 58f789d at reltol 1e-4, the setting
 that its deck keeps for its peaks of a few tens of ps (``doc/notes/integration-setting.rst``),
-and the sampling switch has not changed since.
+and the sampling switch has not changed since. The set-up bench ran on commit 4d12b87, with the
+head's long-channel DONE inverter.
 
 =========================================  ==========  ===========  ===========  ===========
 Figure                                     Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
@@ -40,6 +41,7 @@ sampler droop (mV)                         reported    0.681        0.0003      
 sampler largest VGS (V)                    1.32        1.091        1.106        1.331
 sampler largest VGD (V)                    1.32        1.095        1.106        1.336
 sampler largest VDS (V)                    1.65        1.325        1.479        1.517
+set-up, D0 at 90% of VDD to DONE (ns)      0.1         0.259        0.276        0.199
 =========================================  ==========  ===========  ===========  ===========
 
 On schematics, with the earlier wire estimates, the logic delay was 120.8, 224.8 and 81.9 ps

@@ -8,9 +8,12 @@ one window a bit: a domino window generator and a DAC latch in each bit's slice 
 comparator's decision straight to the DAC drivers, and the next slice arms only after the
 comparator has reset. The IP holds no synthesized logic and no trim.
 
-Every figure in this datasheet names the run that made it. The tables come from
-``make datasheet``, which reads the results of one whole ``signoff run`` of the converter's
-configuration; the run is named in the tables' own source, ``doc/datasheet_figures.rst``.
+.. include:: datasheet_figures.rst
+   :start-after: .. _figures-substitutions:
+
+Every table and plot of figures in this datasheet comes from |run|, in a clean clone, and
+``make datasheet`` writes them from that run's results. The layout plots are drawn by
+``make layout-plots`` from the GDS that the same checkout builds.
 
 Block diagram
 -------------
@@ -102,7 +105,7 @@ over DONE is the set-up time of the whole code.
 
 .. include:: datasheet_figures.rst
    :start-after: .. _figures-setup:
-   :end-before: .. |fom|
+   :end-before: .. _figures-substitutions:
 
 The hold time runs to the next CLK rise. A receiver can also take D[9:0] at the CLK rise itself,
 as the benches do, with the whole conversion time as set-up.
@@ -131,13 +134,25 @@ estimate from ``.noise``.
 
 .. include:: datasheet_figures.rst
    :start-after: .. _figures-model:
+   :end-before: .. _figures-range:
+
+Input range and gain error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full-scale range falls short of 2.0 V because the top-plate parasitic of the switch, the
+comparator and the wiring shrinks every DAC step, and the gain error is that shortfall. The
+transistor figure is 1024 codes over the slope of the ramp's end-point line through its two
+end levels (+-0.94 V, four conversions each). The model's is the span of its code
+transitions, extended by one LSB at each end, on the drawn array without mismatch.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. _figures-range:
    :end-before: .. _figures-current:
 
-The full-scale range is the span of the model's code transitions, extended by one LSB at each
-end, on the array of the drawn netlist without mismatch. It falls short of 2.0 V because the
-top-plate parasitic of the switch, the comparator and the wiring shrinks every DAC step. The
-gain error is that shortfall. The transistor ramp's end-point line gives the same figure
-(codes per volt of its fit, in the ramp record).
+The model's range is 0.1 to 0.2% wider than the transistors', about 0.5 to 0.8 LSB at the
+ramp's ends. The model tables the parasitic from small-signal ``.ac`` runs and leaves out the
+droop of the held top plates. On the ramp's inputs, which lie on code edges, a difference
+below 1 LSB can still read 1, as model_agree does at every corner.
 
 Input offset
 ~~~~~~~~~~~~
@@ -156,7 +171,7 @@ reference current flows from VREFP through the drivers into the array and return
 
 .. include:: datasheet_figures.rst
    :start-after: .. _figures-current:
-   :end-before: .. |fom|
+   :end-before: .. _figures-setup:
 
 The Walden figure of merit at tt is |fom|, from |fom_inputs|. The current is a transistor
 figure, and the ENOB is the model's, with the comparator noise estimate.
@@ -164,7 +179,7 @@ figure, and the ENOB is the model's, with the comparator noise estimate.
 Plots
 -----
 
-The plots are drawn by ``make datasheet`` from the same run as the tables.
+The first four plots are drawn by ``make datasheet`` from |run|, as are the tables.
 
 .. figure:: plots/model_linearity.png
 
@@ -220,7 +235,7 @@ comparator offset                      the offset bench
 comparator noise (estimate)            the noise bench
 decision time                          the comparator with the ten slices as its load, inputs 0.3 to
                                        100 mV from its trip point of both signs, fitted to
-                                       t0 + tau ln(1 V/|v|) (``model/decks/decision.sp``)
+                                       ``t0 + tau ln(1 V/|v|)`` (``model/decks/decision.sp``)
 start and bit-cycle overhead           the reference bench: CLK falling to the first CLKC rise, and the
                                        MSB decision to the next CLKC rise
 reference settling error               the reference bench's worst error
@@ -233,7 +248,7 @@ solves C_array V + Qp(V) = Q0 + sum C_i Vb_i, where Qp is the charge of the tabl
 and Vb_i the bottom-plate voltage of each half-bit. Every unit capacitor is drawn on its own
 with the kit's MIM mismatch (sigma 1% over the square root of its area in um2) from a fixed
 seed, and every decision adds the comparator's offset and a noise sample. Each decision takes
-t0 + tau ln(1 V/|v|), each bit after the first adds the bit-cycle overhead, and every bit still
+``t0 + tau ln(1 V/|v|)``, each bit after the first adds the bit-cycle overhead, and every bit still
 undecided 1 ns before the next CLK rise reads 0, as the converter reads it. The reference sags
 by its settling error at every decision after the first.
 

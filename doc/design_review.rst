@@ -28,8 +28,9 @@ row says so and the item stands in ``signoff/pending``.
        the array shrinks the range to about +-0.98 V. SNDR falls to about 43 dB.
      - The sine runs at -1 dBFS of the nominal range, the ramp ends at +-0.94 V, and
        the range is reported as gain error.
-     - ``sine`` bench at -1 dBFS (row sine_tt). The model's sndr_model row is not built
-       yet and is pending.
+     - ``sine`` bench at -1 dBFS (row sine_tt), and the model at every corner (row
+       sndr_model, 58.86, 59.12 and 57.94 dB at tt, ss_cold and ff_hot, worst of 100 draws,
+       clean-clone run of commit 4d12b87).
    * - R2
      - serious
      - At ss_cold with a small residue, the window, the comparator's reset and the DAC
@@ -102,20 +103,24 @@ row says so and the item stands in ``signoff/pending``.
        never raised DONE.
      - Slice k-1 follows slice k. The benches read D 1 ns before each CLK rise, so a
        cut conversion reads its undecided bits as 0.
-     - The converter netlist ``spice/epistep.spice`` was read for the order. The
-       model's late-decision test is not built yet.
+     - The converter netlist ``spice/epistep.spice`` was read for the order. The model's
+       late-decision test: bits decided past the read leave them and every lower bit at 0
+       (``tests/test_model.py``).
    * - R11
      - minor
      - DONE from slice 0's X and D0 from its latch had nothing ordering them.
      - DONE comes from slice 0's resolved latch through ENO, which follows the same LP
-       edge that D0 follows, two gates later.
-     - The D-to-DONE set-up time for the datasheet is not measured yet and is pending.
+       edge that D0 follows, two gates later, and the head's first DONE inverter has 1 um
+       long devices (R39).
+     - ``setup`` bench at every corner (project row setup_time, D0 within 10% of VDD
+       0.218, 0.276 and 0.200 ns before DONE at tt, ss_cold and ff_hot, clean-clone run of commit 4d12b87).
    * - R12
      - minor
      - The MSB-transition DNL sigma was given as 0.15 LSB. All 1,022 switched units
        change state there, so it is 0.28 LSB.
      - Figure corrected, mismatch budgeted at the worst draw.
-     - The model's mismatch draws, not built yet.
+     - The model's 100 mismatch draws at every corner, each unit drawn on its own: the
+       worst DNL over draws and codes is 0.634 LSB (clean-clone run of commit 4d12b87).
    * - R13
      - serious
      - In power-down with the switches open, the CLK fall that takes EN in also armed
@@ -181,7 +186,8 @@ row says so and the item stands in ``signoff/pending``.
        to 0.5/0.4 um, which limits the current at the fast corner and lengthens the
        integration. The output buffers double (``doc/notes/comparator-noise.rst``).
      - ``noise`` bench from ``.noise`` at every corner, an estimate (project row
-       ``comparator_noise``).
+       ``comparator_noise``). The model's bench reruns it at each corner and adds that
+       noise to every decision, so sndr_model carries the estimate.
    * - R20
      - serious
      - The judgements of the sine, wake and ramp benches had no unit tests, so halving
@@ -232,7 +238,8 @@ row says so and the item stands in ``signoff/pending``.
        commit 8c88c5b, 201 on commit 949c230, 216 on commit f8f2657 with ``xmu=0.45``, and
        185 on commit 70548a6, where each converter run waits for a free core, then 223 with
        the comparator and slice drawn (commit 5e3d767) and 137 on commit dbb75e8 (R31), within
-       the 150-minute aim, so the item has left ``signoff/pending``.
+       the 150-minute aim, so the item has left ``signoff/pending``. With the model, its
+       fault and the set-up bench, 149 on commit 4d12b87.
    * - R25
      - serious
      - The head's settling-delay nodes swung to 1.78 V and -0.60 V on every bit, because
@@ -321,7 +328,8 @@ row says so and the item stands in ``signoff/pending``.
        voided both of its figures.
      - CPU time printed by ``.ci/run`` and recorded in the README with each bench's share
        (137 CPU-minutes in the clean-clone run of commit dbb75e8, against 223 on commit
-       5e3d767).
+       5e3d767, and 149 with the model's block runs in the clean-clone run of commit
+       4d12b87).
    * - R32
      - minor
      - The lower bits' drivers switched about 80 fF of their own charge to move one 2 fF
@@ -347,9 +355,9 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - The array is one ``cap_cmim`` of m units a half-bit, so a mismatch run of the
        converter would move a whole half-bit by one unit's sigma.
-     - Accepted: no converter bench sets samples. The model, still to come, draws every
-       unit on its own.
-     - The model's mismatch draws, not built yet (``signoff/pending``).
+     - Accepted: no converter bench sets samples. The model draws every unit on its own.
+     - The model's mismatch draws (row sndr_model) and a unit test that the spread of a
+       half-bit of 128 units is one unit's sigma times the square root of 128.
    * - R35
      - minor
      - The sampler's VGS and VGD reach 1.331 V and 1.334 V at ff_hot for tens of ps at clock
@@ -381,4 +389,15 @@ row says so and the item stands in ``signoff/pending``.
      - Unit tests of both judgements and of the benches' decisions (a stuck bit 0, a stuck
        bit 9 at either value, a late conversion first and last, a late first pass);
        ramp_20msps now reads unmet at tt (no figure in the clean-clone run of commit
-       dbb75e8, where every conversion of the first pass was late).
+       dbb75e8, where every conversion of the first pass was late). The model_agree row
+       compares only codes whose DONE held until the read (unit test in
+       ``tests/test_model.py``).
+   * - R39
+     - minor
+     - The set-up bench found D0 only 0.097 ns ahead of DONE at VDD/2 at ff_hot, and 16 ps
+       ahead at 90% of VDD (``signoff sim`` of the setup bench on commit d376f21), so a
+       receiver clocked by DONE would race the last bit.
+     - The first inverter of the head's DONE buffer takes 1 um long devices, which delays
+       DONE by about 0.2 ns and tracks the corner that slows D0 too.
+     - Project row setup_time, at least 0.1 ns from D0 at 90% of VDD to DONE at VDD/2, at
+       every corner (0.218, 0.276 and 0.200 ns at tt, ss_cold and ff_hot, clean-clone run of commit 4d12b87).

@@ -20,6 +20,6 @@ Fix
 
 Each level now holds until 0.5 ns into its period and steps to the next within 0.1 ns, after
 the comparator's reset and 2.5 ns before the clock rises. The next run decided every input
-with its own sign and fitted 0.541 ns + 79.8 ps ln(1 V/|v|) at tt. The deck also checks the
+with its own sign and fitted 0.541 ns + 79.8 ps ``ln(1 V/|v|)`` at tt. The deck also checks the
 sign of every decision, which is how the stimulus error showed at once rather than as a wrong
 fit.

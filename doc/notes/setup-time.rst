@@ -92,3 +92,28 @@ through the small rise of CP that comes with the decision.
 Note that the deck prints its progress lines without an equals sign. In its first version a
 line beginning ``d0 = one:`` was read by signoff as a figure ``d0`` with no number, and the
 lines were reworded before the runs above.
+
+Longer DONE path
+----------------
+
+A lead of 16 ps at 90 % of VDD is a race for any receiver clocked by DONE, so the first
+inverter of the head's DONE buffer (M103, M104) now has 1 um long devices instead of 0.13 um.
+It loads slice 0's ENO a little more and delays DONE by about 0.2 ns, by more at the slow
+corner, where D0 is slow too. The project row setup_time holds D0 at 90 % of VDD at least
+0.1 ns ahead of DONE's mid-point at every corner.
+
+.. list-table:: Set-up bench after the change, clean-clone run of commit 4d12b87
+   :header-rows: 1
+
+   * - Corner
+     - ``setup_ns``
+     - ``setup_90_ns``
+   * - tt
+     - 0.328
+     - 0.218
+   * - ss_cold
+     - 0.428
+     - 0.276
+   * - ff_hot
+     - 0.281
+     - 0.200

@@ -18,55 +18,64 @@ VINN -> bootsw -> topn -- cdac N        |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit dbb75e8 (empty HOME,
-`../shared` beside it). In it `signoff run` ended SIGNOFF PASS on the comparator's, the slice's
-and the driver's configurations and SIGNOFF OPEN on the converter's, and all three planted
-faults were caught. The comparator, the slice and the driver of bits 9 and 8 are simulated
-from their extracted layouts (capacitance only) in every bench that holds them, and every
-other block from its schematic with the estimated wire loads, under the one integration
-setting (`method=trap reltol=3e-4 xmu=0.45`, converter-level and offset steps at most 0.1 ns).
-Signoff prints a row of the converter's configuration as met on the schematic, because not
-every block of its bench is drawn. The delay bench holds drawn cells and kit parts alone, so
-the kind-analog configurations judge logic_delay on the extracted netlists.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 4d12b87 (empty HOME,
+`../shared` beside it). In it `signoff run` ended SIGNOFF PASS on all four configurations, the
+converter's included, and all four planted faults were caught. The comparator, the slice and
+the driver of bits 9 and 8 are simulated from their extracted layouts (capacitance only) in
+every bench that holds them, and every other block from its schematic with the estimated wire
+loads, under the one integration setting (`method=trap reltol=3e-4 xmu=0.45`, converter-level
+and offset steps at most 0.1 ns). Signoff prints a row of the converter's configuration as met
+on the schematic, because not every block of its bench is drawn. The delay bench holds drawn
+cells and kit parts alone, so the kind-analog configurations judge logic_delay on the extracted
+netlists. The two model rows come from the Python model in `model/`, whose parameters are block
+runs at the same corner, and its comparator noise is an estimate from `.noise`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlists | Status |
 |---|---|---|---|---|---|---|
 | logic_delay, CP or CN to driver input (ps) | at most 400 | 141.9 | 264.1 | 86.1 | cmp, slice and drv extracted | met, signed off in `signoff/cmp.toml`, `signoff/slice.toml` and `signoff/drv.toml` |
-| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 42.2 | 70.8 | 29.7 | cmp, slice and drv extracted | met |
+| decisions, CLK fall to DONE, the conversion time (ns) | at most 80 | 42.4 | 71.2 | 29.9 | cmp, slice and drv extracted | met |
 | ramp_inl, two-pass 32-point ramp (LSB) | at most 1 | 0.5 | 0.5 | 0.5 | cmp, slice and drv extracted | met (0.5 is the reading of an error below 1 LSB) |
-| wake, first valid code after release (ns) | at most 1000 | 241.0 | 268.5 | 228.6 | cmp, slice and drv extracted | met |
-| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 74.90 | | | cmp, slice and drv extracted | met (VREFN sinks 10.14) |
+| wake, first valid code after release (ns) | at most 1000 | 241.2 | 268.7 | 228.8 | cmp, slice and drv extracted | met |
+| current, supply and VREFP at 10 MS/s (uA) | at most 150 | 74.99 | | | cmp, slice and drv extracted | met (VREFN sinks 10.14) |
+| sndr_model, worst of 100 mismatch draws (dB) | at least 55 | 58.86 | 59.12 | 57.94 | model | met |
+| model_agree, model against transistor codes on the ramp (LSB) | at most 1 | 1 | 1 | 1 | model and transistors | met |
 | sine_tt, SNDR at -1 dBFS (dB) | at least 55 | 61.57 | | | cmp, slice and drv extracted | met |
-| sndr_model (dB) | at least 55 | | | | model | pending, model not built |
-| model_agree (LSB) | at most 1 | | | | model | pending, model not built |
 | offset, no mismatch (mV, reported) | none | 0.463 | 0.363 | 0.563 | cmp extracted | reported |
 | offset_sigma, 30 samples (mV, reported) | none | 4.64 | 4.51 | 4.75 | cmp extracted | reported |
 | ramp_20msps (LSB, stretch) | at most 1 | none | | | cmp, slice and drv extracted | unmet: every conversion of pass one is late |
+| setup_time, D0 at 90% of VDD before DONE (ns, project row) | at least 0.1 | 0.218 | 0.276 | 0.200 | cmp and slice extracted | met |
 | sampler_start (mV, project row) | at most 0.98 | 0.00057 | 0.00021 | 0.0062 | cmp extracted | met |
 | comparator_noise, estimate (mV rms, project row) | at most 0.4 | 0.264 | 0.160 | 0.369 | cmp extracted | met |
 | reference_settle (mV, project row) | at most 0.5 | 0.137 | 0.099 | 0.228 | cmp, slice and drv extracted | met |
 | comparator_balance, margin (mV, project row) | at least 150 | 324.6 | 443.7 | 221.8 | cmp extracted | met |
 
+The model_agree row reads 1 at every corner because the ramp's second pass places its inputs
+on code edges of the transistors' own line, where a model transition within 1 LSB of the
+transistors' can land either side. The model's figures for the datasheet (ENOB, SFDR, DNL and
+INL over 100 draws, range and gain error) and the current of each block are in
+`doc/datasheet.rst`, which `make datasheet` fills from the same run.
+
 The stretch row reads unmet at 20 MS/s. With 10 ns of sampling, the decisions get 40 ns,
-and the conversion takes 42.2 ns at tt at 10 MS/s, so none of the eight conversions of the
+and the conversion takes 42.4 ns at tt at 10 MS/s, so none of the eight conversions of the
 ramp's first pass raised a DONE that held until the read, and their bit 0 was never decided.
 Such codes are no codes, so the ramp gives no figure and stops after its first pass. Before
 that rule, the same ramp printed 0.5 LSB from codes whose bit 0 was stuck at 0 (design review,
 R38). The row needs the faster settling delay that the design review names under R33.
 
-The driver change took the current at tt from 85.54 uA (clean-clone run of commit 5e3d767)
-to 74.90 uA, because the drivers of bits 7 to 1 no longer switch the gate charge of a
-three-stage driver (`doc/notes/driver-sizing.rst`). On schematics (commit 70548a6) the
-decisions took 37.9, 61.9 and 27.2 ns and the logic delay was 129.1, 222.7 and 82.0 ps
-(`doc/notes/conversion-wiring.rst`). The drawn comparator has a systematic offset of about
-0.4 mV, against -0.04 mV on its schematic.
+The head's DONE buffer gained a long-channel first inverter after the set-up bench found D0
+only 16 ps ahead of DONE at 90% of VDD at ff_hot (design review, R39). DONE now rises about
+0.2 ns later, which moved the decisions from 42.2, 70.8 and 29.7 ns (clean-clone run of
+commit e784ed4, which held every other figure above) to the values in the table. The driver
+change of the previous release took the current at tt from 85.54 uA (clean-clone run of commit
+5e3d767) to 74.90 uA (`doc/notes/driver-sizing.rst`). The drawn comparator has a systematic
+offset of about 0.4 mV, against -0.04 mV on its schematic.
 
 The same benches at the crossings of the ranges that CI does not run are in
-`doc/crossings.rst`. Everything not built or not met yet is listed, with its reason, in
-`signoff/pending`.
+`doc/crossings.rst`. Everything not met is listed, with its reason, in `signoff/pending`.
 
-The plots below are drawn from that run's tt ramp: the transfer of pass two, and the first
-conversion of its first pass-two run.
+The plots below are drawn from that run's tt ramp by `make datasheet`: the transfer of pass
+two with the model's codes on the same inputs, and the first conversion of its first pass-two
+run.
 
 ![transfer at tt](doc/plots/transfer_tt.png)
 ![one conversion at tt](doc/plots/conversion_tt.png)
@@ -124,7 +133,9 @@ of it on IN. The drivers of bits 7 to 1 stay on their schematics.
 | D[9:0] | output | CMOS | straight binary code from the DAC latches, valid from DONE rising to the next CLK rising |
 | DONE | output | CMOS | rises after the tenth decision is latched, falls at the next CLK rising |
 
-A code of 0 is a differential input near -1.0 V and 1023 one near +1.0 V. A conversion that is
+A code of 0 is a differential input near -1.0 V and 1023 one near +1.0 V. D0, the last bit
+decided, is within 10% of its level at least 0.200 ns before DONE crosses VDD/2 (setup_time at
+ff_hot), so a receiver can take D[9:0] on DONE rising. A conversion that is
 still running at the next CLK rise is cut off, and its undecided bits read 0. The CLK fall that
 takes EN in starts no conversion, because the input has not been sampled yet, so the first DONE
 of a burst always flags a whole conversion. While the supply itself ramps up at power-on, DONE
@@ -245,31 +256,37 @@ count of each half-bit held in seven bits in `scripts/gen_cdac.py`, so both halv
 
 ## Simulation time
 
-The run above took 1,286 s of wall time and 8,229 s of user time (137 CPU-minutes) on an
-8-core machine, as `.ci/run` printed it. A second clean-clone run, on commit 72b7b21, whose
-changes after dbb75e8 touch documents, plot titles and a layout script whose GDS is unchanged,
-gave the same figures in 1,308 s of wall time and 8,155 s of user time, and a third, on commit
-7949cb9, which also builds the ramp's record once and moves a test helper, gave them again in
-1,220 s and 7,640 s (127 CPU-minutes). The converter-level conversion is the costly unit, and
-the benches below split their records over single-threaded ngspice runs, each in its own
-folder. A converter run waits for a free core before it starts, so runs of benches that signoff
-starts together do not share a core. The table sums the time that ngspice reported, or that each
-deck took, over the runs of each bench. Those are wall times of runs that mostly had a core
-each, and they add up to 9,383 s.
+The run above took 1,487 s of wall time and 8,935 s of user time (149 CPU-minutes, 150 with the
+55 s of system time) on an 8-core machine, as `.ci/run` printed it, so a 2-core machine would
+need about 75 of the 120 minutes that CI allows. The clean-clone run of commit e784ed4, the
+same design before the long-channel DONE inverter and without the set-up bench, took 1,430 s
+and 8,607 s. The clean-clone run of commit 7949cb9, before the model, took 7,640 s, so the
+model's block runs (the model bench, its planted fault and the ramp's own block runs, each at
+three corners) cost about 967 s, or 107 s a set.
+
+The converter-level conversion is the costly unit, and the benches below split their records
+over single-threaded ngspice runs, each in its own folder. A converter run, and a block run of
+the model, waits for a free core before it starts, so runs of benches that signoff starts
+together do not share a core. The table sums the time that ngspice reported, or that each deck
+took, over the runs of each bench in the run above. Those are wall times of runs that mostly
+had a core each, and they add up to 8,978 s. The model's block runs and the planted faults are
+left out, because their logs do not hold a time that excludes the wait for a core.
 
 | Bench | Runs | tt (s) | ss_cold (s) | ff_hot (s) | Share |
 |---|---|---|---|---|---|
-| ramp | 2 of 4 and 4 of 8 conversions a corner | 1,847 | 1,818 | 1,626 | 56% |
-| sine | 4 of 8 conversions | 1,640 | | | 17% |
-| ramp20 | 2 of 4 conversions, pass one alone (see Results) | 295 | | | 3% |
-| wake | 2 cases a corner, each to its first valid code | 180 | 188 | 184 | 6% |
-| offset | nominal and 30 mismatch samples a corner | 226 | 273 | 290 | 8% |
-| delay, in the four configurations and the arming fault | 2 signs a corner each | 180 | 182 | 168 | 6% |
-| reference | 2 board sources a corner | 81 | 79 | 76 | 3% |
-| balance, noise, bootstart | one run a corner each | 18 | 16 | 17 | under 1% |
+| ramp | 2 of 4 and 4 of 8 conversions a corner | 1,706 | 1,855 | 1,630 | 58% |
+| sine | 4 of 8 conversions | 1,513 | | | 17% |
+| ramp20 | 2 of 4 conversions, pass one alone (see Results) | 307 | | | 3% |
+| wake | 2 cases a corner, each to its first valid code | 153 | 179 | 131 | 5% |
+| offset | nominal and 30 mismatch samples a corner | 211 | 186 | 237 | 7% |
+| delay, in the four configurations | 2 signs a corner each | 170 | 169 | 139 | 5% |
+| reference | 2 board sources a corner | 83 | 84 | 78 | 3% |
+| setup | 2 signs a corner | 23 | 44 | 25 | 1% |
+| balance, noise, bootstart | one run a corner each | 18 | 19 | 18 | under 1% |
 
 DRC, LVS and extraction of the three cells take about 10 s a configuration. The clean-clone
-run of commit 5e3d767 used 223 CPU-minutes. Four changes brought it to 137:
+run of commit 5e3d767 used 223 CPU-minutes. Four changes brought it to 137 before the model
+(commit dbb75e8):
 
 - The drivers of bits 7 to 1 are single inverters, which takes 104 of the 855 transistors
   that every conversion evaluates with the drawn cells, and 16% of the CPU time of a
@@ -291,7 +308,6 @@ brought it to 278 (commit 678ba77), and the 0.1 ns step limit took it back to 30
 8c88c5b), and the array as one instance of m units a half-bit 201 (commit 949c230). Less
 damping (`xmu=0.45`), which keeps decision times within 0.5% of gear at reltol 1e-4, cost 216
 (commit f8f2657), and converter runs that wait for a free core brought it to 185 (commit
-70548a6). The drawn comparator and slice took it to 223 (commit 5e3d767). On 2 cores the run
-above would take about 70 minutes of the 120 that CI allows, which leaves the model room
-within the budget of 200 CPU-minutes. The trials behind these steps are in
+70548a6). The drawn comparator and slice took it to 223 (commit 5e3d767). The model and the
+set-up bench then added 12 CPU-minutes, within the budget of 200. The trials behind these steps are in
 `doc/notes/integration-setting.rst`.
