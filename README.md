@@ -262,7 +262,12 @@ need about 75 of the 120 minutes that CI allows. The clean-clone run of commit e
 same design before the long-channel DONE inverter and without the set-up bench, took 1,430 s
 and 8,607 s. The clean-clone run of commit 7949cb9, before the model, took 7,640 s, so the
 model's block runs (the model bench, its planted fault and the ramp's own block runs, each at
-three corners) cost about 967 s, or 107 s a set.
+three corners) cost about 967 s, or 107 s a set. A further clean-clone run, on commit 607259d,
+which changes only documents, the datasheet script and the configuration of the crossings after
+4d12b87, gave the same figures in every configuration in 1,677 s of wall time and 10,712 s of
+user time (179 CPU-minutes, 180 with system time). Its ramp runs took up to a third longer than
+the same runs in the run above, so this machine's speed varies by that much from run to run,
+and the budget of 200 CPU-minutes holds with about 10% to spare at the slower speed.
 
 The converter-level conversion is the costly unit, and the benches below split their records
 over single-threaded ngspice runs, each in its own folder. A converter run, and a block run of
