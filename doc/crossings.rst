@@ -25,24 +25,24 @@ that its deck keeps for its peaks of a few tens of ps (``doc/notes/integration-s
 and the sampling switch has not changed since. The set-up bench ran on commit 4d12b87, with the
 head's long-channel DONE inverter.
 
-=========================================  ==========  ===========  ===========  ===========
-Figure                                     Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
-=========================================  ==========  ===========  ===========  ===========
-logic_delay, extracted (ps)                400         128.9        266.3        86.1
-offset, no mismatch (mV)                   reported    0.563        0.363        0.563
-comparator noise, estimate (mV rms)        0.4         0.338        0.160        0.369
-reference settling (mV)                    0.5         0.132        0.100        0.273
-comparator balance margin (mV)             150         224.6        443.7        221.8
-sampler start-up error (mV)                0.98        0.006        0.00014      0.006
-wake (ns)                                  1000        239.3        266.6        230.0
-sampler Ron max (ohm)                      reported    108.2        147.7        66.8
-sampler settling (uV)                      reported    10.8         1.0          13.4
-sampler droop (mV)                         reported    0.681        0.0003       0.728
-sampler largest VGS (V)                    1.32        1.091        1.106        1.331
-sampler largest VGD (V)                    1.32        1.095        1.106        1.336
-sampler largest VDS (V)                    1.65        1.325        1.479        1.517
-set-up, D0 at 90% of VDD to DONE (ns)      0.1         0.259        0.276        0.199
-=========================================  ==========  ===========  ===========  ===========
+======================================================  ==========  ===========  ===========  ===========
+Figure                                                  Limit       ff_hot_low   ss_bcs_cold  ff_wcs_hot
+======================================================  ==========  ===========  ===========  ===========
+logic_delay, extracted (ps)                             400         128.9        266.3        86.1
+offset, no mismatch (mV)                                reported    0.563        0.363        0.563
+comparator noise, estimate (mV rms)                     0.4         0.338        0.160        0.369
+reference settling (mV)                                 0.5         0.132        0.100        0.273
+comparator balance margin (mV)                          150         224.6        443.7        221.8
+sampler start-up error (mV)                             0.98        0.006        0.00014      0.006
+wake (ns)                                               1000        239.3        266.6        230.0
+sampler Ron max (ohm)                                   reported    108.2        147.7        66.8
+sampler settling (uV)                                   reported    10.8         1.0          13.4
+sampler droop (mV)                                      reported    0.681        0.0003       0.728
+sampler largest VGS (V)                                 1.32        1.091        1.106        1.331
+sampler largest VGD (V)                                 1.32        1.095        1.106        1.336
+sampler largest VDS (V)                                 1.65        1.325        1.479        1.517
+set-up, D0 at 90% to DONE, one cell input per pin (ns)  0.1         0.259        0.276        0.199
+======================================================  ==========  ===========  ===========  ===========
 
 On schematics, with the earlier wire estimates, the logic delay was 120.8, 224.8 and 81.9 ps
 at these crossings (commit 70548a6). The drawn cells add most at ss_bcs_cold, where their

@@ -77,7 +77,9 @@ Input common mode                   0.5 V
 Input source                        50 ohm a side
 CLK                                 10 MHz, 20% high (20 ns sampling, 80 ns for the decisions),
                                     edges of 0.2 ns
-Outputs                             one standard-cell input and 10 fF of wire each
+Outputs                             one standard-cell input at each pin and no further wire. The
+                                    10 fF of wire from the slice or the head to each pin is part
+                                    of the converter's netlist
 ==================================  ==============================================================
 
 The reference is damped on chip by ``refcap``, so VREFP recovers before each decision for any
@@ -101,14 +103,20 @@ one conversion (the wake row).
 
 The set-up time of D[9:0] to DONE is measured by the set-up bench (``benches/setup.sp``) with
 the head, the comparator and the slices on transistors. D0 is the last bit decided, so its lead
-over DONE is the set-up time of the whole code.
+over DONE is the set-up time of the whole code. The bench loads D0 and DONE with the
+converter's 10 fF of wire to the pin and one standard-cell input beyond it, and nothing else.
 
 .. include:: datasheet_figures.rst
    :start-after: .. _figures-setup:
    :end-before: .. _figures-substitutions:
 
-The hold time runs to the next CLK rise. A receiver can also take D[9:0] at the CLK rise itself,
-as the benches do, with the whole conversion time as set-up.
+With that load a receiver can take D[9:0] on DONE rising. Wire beyond the pin, or a DONE
+loaded more lightly than D0, shortens the set-up, because D0 comes from the slice's small code
+buffer and DONE from the head's stronger one. With 10 fF of wire beyond every pin the set-up
+fails the setup_time row's 0.1 ns at ff, 1.32 V and -40 C, and with that wire on D0 alone it
+also fails at tt. Such a receiver takes D[9:0] at the CLK rise instead. The hold time runs to
+the next CLK rise, and a receiver that takes D[9:0] at the CLK rise itself, as the benches do,
+has the whole conversion time as set-up.
 
 Performance
 -----------
@@ -123,6 +131,10 @@ ngspice's devices are silent in transient.
 .. include:: datasheet_figures.rst
    :start-after: .. _figures-rows:
    :end-before: .. _figures-model:
+
+The ramp's second pass places its inputs on code edges, so ramp_inl reads 0.5 LSB for any
+error below 1 LSB and 1.5 LSB or more for a larger one. Its 0.5 at every corner is the reading
+of an error below 1 LSB, not a measured 0.5 LSB.
 
 The stretch row at 20 MS/s (ramp_20msps) is unmet and has no figure. With 10 ns of sampling the
 decisions get 40 ns, and a conversion takes about 42 ns at tt, so none of the first pass's

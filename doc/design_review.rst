@@ -401,3 +401,9 @@ row says so and the item stands in ``signoff/pending``.
        DONE by about 0.2 ns and tracks the corner that slows D0 too.
      - Project row setup_time, at least 0.1 ns from D0 at 90% of VDD to DONE at VDD/2, at
        every corner (0.218, 0.276 and 0.200 ns at tt, ss_cold and ff_hot, clean-clone run of commit 4d12b87).
+   * - R40
+     - minor
+     - The set-up figures hold only with no wire beyond the pins, yet the datasheet gave
+       each output 10 fF of wire.
+     - The documents name the bench's load and the loads that fail.
+     - None.

@@ -133,13 +133,20 @@ of it on IN. The drivers of bits 7 to 1 stay on their schematics.
 | D[9:0] | output | CMOS | straight binary code from the DAC latches, valid from DONE rising to the next CLK rising |
 | DONE | output | CMOS | rises after the tenth decision is latched, falls at the next CLK rising |
 
-A code of 0 is a differential input near -1.0 V and 1023 one near +1.0 V. D0, the last bit
-decided, is within 10% of its level at least 0.200 ns before DONE crosses VDD/2 (setup_time at
-ff_hot), so a receiver can take D[9:0] on DONE rising. A conversion that is
-still running at the next CLK rise is cut off, and its undecided bits read 0. The CLK fall that
-takes EN in starts no conversion, because the input has not been sampled yet, so the first DONE
-of a burst always flags a whole conversion. While the supply itself ramps up at power-on, DONE
-can pulse before the supply is valid; it is defined from the first CLK edge after the supply is up.
+A code of 0 is a differential input near -1.0 V and 1023 one near +1.0 V. When D0 and DONE
+each drive one standard-cell input and no wire beyond the pin, D0, the last bit decided, is
+within 10% of its level at least 0.200 ns before DONE crosses VDD/2 at the three signed-off
+corners (setup_time at ff_hot). The 10 fF of wire from the slice and the head to each pin is
+part of the converter's netlist. A receiver with that load can take D[9:0] on DONE rising.
+Wire beyond the pin, or a DONE loaded more lightly than D0, shortens the set-up. With 10 fF of
+wire beyond every pin it fails the setup_time row's 0.1 ns at ff, 1.32 V and -40 C, and with
+that wire on D0 alone also at tt, so such a receiver takes D[9:0] at the CLK rise.
+
+A conversion that is still running at the next CLK rise is cut off, and its undecided bits read
+0. The CLK fall that takes EN in starts no conversion, because the input has not been sampled
+yet, so the first DONE of a burst always flags a whole conversion. While the supply itself
+ramps up at power-on, DONE can pulse before the supply is valid; it is defined from the first
+CLK edge after the supply is up.
 
 ## Use
 
