@@ -280,3 +280,8 @@ The stretch row at 20 MS/s is unmet, as above. The sampler's largest gate-source
 gate-drain voltages at ff_hot reach 1.331 and 1.334 V for tens of picoseconds at clock edges,
 against a 1.32 V budget equal to the highest supply, after three resizings; the item stands in
 ``signoff/pending`` with its reason.
+
+The sampler, the head and the drivers of bits 7 to 1 are not drawn yet, so every figure above
+holds them on their schematics with estimated wire loads. The settling delay by weight, with
+its long delay after bits 9 to 7 and a short one after the lower bits, is not built yet either.
+Both stand in ``signoff/pending``.

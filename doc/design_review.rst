@@ -8,7 +8,9 @@ netlists, benches, measurement code and documents), R25 to R27 from the simulati
 that chose the integration setting, and R28 and R29 from the extraction of the drawn
 comparator and slice. R30 to R38 come from a review of the drawn core (its netlists,
 schematics, layout scripts, benches, pending list and documents, with a timed clean-clone
-run of CI). R26 adds a cell to the architecture and waits for the
+run of CI). R40 to R55 come from the reviews of the model and datasheet and of the faster bit
+cycle with the drawn periphery, and they are not repeated here while their fixes stand in
+``signoff/pending``. R26 adds a cell to the architecture and waits for the
 same review as the plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where that test or run does not exist yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -401,7 +403,7 @@ row says so and the item stands in ``signoff/pending``.
        DONE by about 0.2 ns and tracks the corner that slows D0 too.
      - Project row setup_time, at least 0.1 ns from D0 at 90% of VDD to DONE at VDD/2, at
        every corner (0.218, 0.276 and 0.200 ns at tt, ss_cold and ff_hot, clean-clone run of commit 4d12b87).
-   * - R40
+   * - R56
      - minor
      - The set-up figures hold only with no wire beyond the pins, yet the datasheet gave
        each output 10 fF of wire.

@@ -71,7 +71,11 @@ change of the previous release took the current at tt from 85.54 uA (clean-clone
 offset of about 0.4 mV, against -0.04 mV on its schematic.
 
 The same benches at the crossings of the ranges that CI does not run are in
-`doc/crossings.rst`. Everything not met is listed, with its reason, in `signoff/pending`.
+`doc/crossings.rst`. Everything not met or not built yet, apart from the stretch row above, is
+listed with its reason in `signoff/pending`. Among it are the drawn sampler, head and drivers of
+bits 7 to 1, whose limits are locked in files of their own (`signoff/bootsw.limits.toml`,
+`head.limits.toml`, `drvmid.limits.toml` and `drvlow.limits.toml`) that no configuration
+includes yet, and the settling delay by weight.
 
 The plots below are drawn from that run's tt ramp by `make datasheet`: the transfer of pass
 two with the model's codes on the same inputs, and the first conversion of its first pass-two
