@@ -114,9 +114,9 @@ With that load a receiver can take D[9:0] on DONE rising. Wire beyond the pin, o
 loaded more lightly than D0, shortens the set-up, because D0 comes from the slice's small code
 buffer and DONE from the head's stronger one. With 10 fF of wire beyond every pin the set-up
 fails the setup_time row's 0.1 ns at ff, 1.32 V and -40 C, and with that wire on D0 alone it
-also fails at tt. Such a receiver takes D[9:0] at the CLK rise instead. The hold time runs to
-the next CLK rise, and a receiver that takes D[9:0] at the CLK rise itself, as the benches do,
-has the whole conversion time as set-up.
+also fails at tt. Such a receiver takes D[9:0] at the CLK rise, as the benches do, with the
+whole conversion time as set-up. For a receiver clocked by DONE the hold time runs to the next
+CLK rise.
 
 Performance
 -----------

@@ -8,7 +8,7 @@ netlists, benches, measurement code and documents), R25 to R27 from the simulati
 that chose the integration setting, and R28 and R29 from the extraction of the drawn
 comparator and slice. R30 to R38 come from a review of the drawn core (its netlists,
 schematics, layout scripts, benches, pending list and documents, with a timed clean-clone
-run of CI). R40 to R55 come from the reviews of the model and datasheet and of the faster bit
+run of CI). R40 to R47 and R50 to R55 come from the reviews of the model and datasheet and of the faster bit
 cycle with the drawn periphery, and they are not repeated here while their fixes stand in
 ``signoff/pending``. R26 adds a cell to the architecture and waits for the
 same review as the plan. Each row gives the failing case, its severity, the
