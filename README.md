@@ -279,6 +279,12 @@ which changes only documents, the datasheet script and the configuration of the 
 user time (179 CPU-minutes, 180 with system time). Its ramp runs took up to a third longer than
 the same runs in the run above, so this machine's speed varies by that much from run to run,
 and the budget of 200 CPU-minutes holds with about 10% to spare at the slower speed.
+Two more clean-clone runs, on commits 1c23bb2 and 954fefa, which add only documents, pending
+rows and the unchanged copies of the locked limits of the sampler, the head and the lower-bit
+drivers, ended SIGNOFF PASS on every configuration. The worst figure of each row in the run of
+954fefa equals the one above; those of 1c23bb2 were not compared. They took 1,843 s of wall time
+and 11,010 s of user time (184 CPU-minutes, 185 with system time), and 1,650 s and 9,989 s (166
+CPU-minutes, 168 with system time).
 
 The converter-level conversion is the costly unit, and the benches below split their records
 over single-threaded ngspice runs, each in its own folder. A converter run, and a block run of
